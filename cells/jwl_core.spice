@@ -1,0 +1,49 @@
+* jwl_core
+.subckt jwl_core INP INN DP DN
++ P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N VBN VDD VSS
+
+xline INP INN AP AN BP BN DP DN VBN VDD VSS jwl_line
+
+* quadrature stage: i = a + b, q = b - a, so q lags i by 90 degrees and the
+* phases below come out as delays
+xqi AP AN BP BN IP IN VBN VDD VSS jwl_pi17
+xqq BP BN AN AP QP QN VBN VDD VSS jwl_pi17
+
+* limiters
+xli1 IP IN I1P I1N VBN VDD VSS jwl_cml_unit
+xli2 I1P I1N I2P I2N VBN VDD VSS jwl_cml_unit
+xlq1 QP QN Q1P Q1N VBN VDD VSS jwl_cml_unit
+xlq2 Q1P Q1N Q2P Q2N VBN VDD VSS jwl_cml_unit
+
+* low-pass
+xfi I2P I2N I3P I3N VSS jwl_lpf
+xfq Q2P Q2N Q3P Q3N VSS jwl_lpf
+
+* drivers, five units each for the 120 interpolator positions
+xdi1 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi2 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi3 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi4 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi5 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
+xdq1 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq2 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq3 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq4 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq5 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+
+* interpolators, 0 to 157.5 degrees behind i
+xp0 IDP IDN QDP QDN P0P P0N VBN VDD VSS jwl_pi24
+xp1 IDP IDN QDP QDN P1P P1N VBN VDD VSS jwl_pi22
+xp2 IDP IDN QDP QDN P2P P2N VBN VDD VSS jwl_pi17
+xp3 QDP QDN IDP IDN P3P P3N VBN VDD VSS jwl_pi22
+xp4 QDP QDN IDP IDN P4P P4N VBN VDD VSS jwl_pi24
+xp5 QDP QDN IDN IDP P5P P5N VBN VDD VSS jwl_pi22
+xp6 QDP QDN IDN IDP P6P P6N VBN VDD VSS jwl_pi17
+xp7 IDN IDP QDP QDN P7P P7N VBN VDD VSS jwl_pi22
+
+* trunks of i' and q', estimated for equal 150 um runs
+xcwip IDP VSS cparasitic c=20f
+xcwin IDN VSS cparasitic c=20f
+xcwqp QDP VSS cparasitic c=20f
+xcwqn QDN VSS cparasitic c=20f
+.ends jwl_core
