@@ -1,0 +1,60 @@
+jwl quadrature bench
+.include cells/jwl_line.spice
+.param freq={fin}
+.param tstop={8n + 3/freq}
+.csparam tper={1/freq}
+.csparam tstop={tstop}
+.tran 1p {tstop} 0 2p
+
+vdd vdd 0 {vdd}
+iref iref 0 50u
+vtr2 btrim2 0 {vdd}
+vtr1 btrim1 0 0
+vtr0 btrim0 0 0
+vsel sel 0 0
+xbias iref btrim0 btrim1 btrim2 vbn vdd 0 jwl_rbias
+
+* 50 ohm clock source, 40 ps edges
+vckp ckp 0 pulse(0 {vdd} 0 40p 40p {0.5/freq-40p} {1/freq})
+vckn ckn 0 pulse({vdd} 0 0 40p 40p {0.5/freq-40p} {1/freq})
+rckp ckp clkp 50
+rckn ckn clkn 50
+
+* mux, line and quadrature stage as in the core
+xmux clkp clkn dn dp sel lp ln vbn vdd 0 jwl_tmux
+xline lp ln ap an bp bn dp dn vbn vdd 0 jwl_line
+xqi ap an bp bn ip in vbn vdd 0 jwl_pi17
+xqq bp bn an ap qp qn vbn vdd 0 jwl_pi17
+
+* next stages: first limiters, the rclk converter
+xli ip in i1p i1n vbn vdd 0 jwl_cml_unit
+xlq qp qn q1p q1n vbn vdd 0 jwl_cml_unit
+xrc dp dn rclk vdd 0 jwl_c2c
+crc rclk 0 20f
+
+.save v(ap) v(an) v(bp) v(bn) v(ip) v(in) v(qp) v(qn)
+
+.control
+run
+let tfrom = tstop - 2*tper
+let va = v(ap) - v(an)
+let vb = v(bp) - v(bn)
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+meas tran ta when va=0 rise=last
+meas tran tb when vb=0 rise=last
+meas tran ti when vi=0 rise=last
+meas tran tq when vq=0 rise=last
+meas tran aa pp va from=$&tfrom to=$&tstop
+meas tran ab pp vb from=$&tfrom to=$&tstop
+meas tran ai pp vi from=$&tfrom to=$&tstop
+meas tran aq pp vq from=$&tfrom to=$&tstop
+
+* separations as delays, folded into one period
+let line_phase_deg = 360*((tb - ta)/tper - floor((tb - ta)/tper))
+let iq_sep_deg = 360*((tq - ti)/tper - floor((tq - ti)/tper))
+let b_over_a = ab/aa
+let iq_ratio_in = ai/aq
+print line_phase_deg iq_sep_deg b_over_a iq_ratio_in
+.endc
+.end
