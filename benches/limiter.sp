@@ -6,7 +6,7 @@ jwl limiter bench
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam fclk={freq}
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 3p
 
 vdd vdd 0 {vdd}
 iref iref 0 50u

@@ -4,7 +4,7 @@ jwl quadrature bench
 .param tstop={8n + 3/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 3p
 
 vdd vdd 0 {vdd}
 iref iref 0 50u

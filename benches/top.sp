@@ -4,11 +4,11 @@ jwl top bench
 .include cells/jwl_core.spice
 .include cells/jwl_top.spice
 .param freq={fin}
-.param tstop={12n + 4/freq}
+.param tstop={8n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-.tran 1p {tstop} 0 1p
+.tran 1p {tstop} 0 3p
 
 * supply and reference
 vdd vdd 0 {vdd}
