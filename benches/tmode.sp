@@ -2,7 +2,7 @@ jwl test-mode bench
 .include cells/jwl_line.spice
 .param running=0
 .param freq=1e9
-.param tstop=240n
+.param tstop=235n
 
 * ring constants from the tt run of this bench, held for every corner
 .param tfixed=0p
@@ -10,6 +10,7 @@ jwl test-mode bench
 .csparam tfixed={tfixed}
 .csparam ratio={ratio}
 .csparam running={running}
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 iref iref 0 50u
@@ -38,4 +39,51 @@ xlq qp qn q1p q1n vbn vdd 0 jwl_cml_unit
 xrc dp dn rclk vdd 0 jwl_c2c
 .include sg13g2_stdcell.spice
 xff qr rclk rst_n rst_n vdd 0 sg13g2_dfrbpq_1
+
+* counter, icarus through d_cosim; bridge delays of a few ps, not the 1 ns default
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=2p fall_delay=2p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p
+ain [rclk tclk rst_n test] [rclk_d tclk_d rst_n_d test_d] to_digital
+.model counter_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jwl_tm_counter.vvp"]
+acount [rclk_d tclk_d rst_n_d test_d] [valid_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] counter_model
+aout [valid_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] [valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
+
+.save v(ap) v(an) v(bp) v(bn) v(dp) v(dn) v(lp) v(ln) v(valid)
++ v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.tran 2p {tstop} 0 5p
+
+.control
+run
+let va = v(ap) - v(an)
+let vb = v(bp) - v(bn)
+let vd = v(dp) - v(dn)
+let vl = v(lp) - v(ln)
+
+* unit delay on the line, from the 1 ghz lead-in
+meas tran ta when va=0 rise=1 td=6n
+meas tran tb when vb=0 rise=1 td=$&ta
+let td_line_ps = 1e12*(tb - ta)/4
+
+* ring period and mux delay, in the middle of the window
+meas tran tr1 when vd=0 rise=1 td=100n
+meas tran tr2 when vd=0 rise=11 td=100n
+let ring_period_ps = 1e12*(tr2 - tr1)/10
+meas tran tm1 when vd=0 fall=1 td=100n
+meas tran tm2 when vl=0 rise=1 td=$&tm1
+let mux_delay_ps = 1e12*(tm2 - tm1)
+let td_ring_ps = (ring_period_ps/2 - mux_delay_ps)/7
+
+* ring amplitude at the start and the end of the window
+meas tran amp_start pp vd from=24n to=30n
+meas tran amp_end pp vd from=210n to=216n
+let ring_amp_change_pct = 100*abs(amp_end - amp_start)/amp_start
+
+* code at valid, and the unit delay that follows from it
+meas tran t_valid when v(valid)=0.6 rise=1
+let bits = (512*v(c9) + 256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/supply
+meas tran code find bits at=$&t_valid
+let td_code_ps = ratio*(1e12*200e-9/code/2 - tfixed*1e12)/7
+let delay_err_pct = 100*abs(td_code_ps - td_line_ps)/td_line_ps
+print td_line_ps td_ring_ps mux_delay_ps ring_period_ps ring_amp_change_pct code td_code_ps delay_err_pct
+.endc
 .end

@@ -34,7 +34,8 @@ let loop = (v(dp) - v(dn))/(v(rp) - v(rn))
 let stage = (v(xline.t1p) - v(xline.t1n))/(v(ap) - v(an))
 let ph = 180/pi*cph(-loop)
 meas ac f180 when ph=-180
-meas ac ring_gain find mag(loop) at=f180
+let loop_mag = mag(loop)
+meas ac ring_gain find loop_mag at=$&f180
 let gain_dc = mag(stage[0])
 print gain_dc
 .endc

@@ -5,14 +5,14 @@
 xrp VDD OUTN VSS rppd w=1u l=3.7u b=0
 xrn VDD OUTP VSS rppd w=1u l=3.7u b=0
 
-* pair a, 24 positions; narrow long fingers keep the pair linear for 0.2 V inputs
-xma1 OUTN AP TA VSS sg13_lv_nmos w=7.2u l=0.4u ng=24 as=1.46p ad=1.37p ps=17.5u pd=16.3u
-xma2 OUTP AN TA VSS sg13_lv_nmos w=7.2u l=0.4u ng=24 as=1.46p ad=1.37p ps=17.5u pd=16.3u
+* pair a, 24 positions; narrow short fingers keep the load on i' and q' low
+xma1 OUTN AP TA VSS sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.46p ad=1.37p ps=17.5u pd=16.3u
+xma2 OUTP AN TA VSS sg13_lv_nmos w=7.2u l=0.13u ng=24 as=1.46p ad=1.37p ps=17.5u pd=16.3u
 xmta TA VBN VSS VSS sg13_lv_nmos w=16.8u l=0.5u ng=24 as=3.4p ad=3.19p ps=27.9u pd=25.9u
 
 * ten unused positions, so the outputs carry 34 drain fingers like every interpolator
-xmd1 OUTN VSS VSS VSS sg13_lv_nmos w=3u l=0.4u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
-xmd2 OUTP VSS VSS VSS sg13_lv_nmos w=3u l=0.4u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
+xmd1 OUTN VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
+xmd2 OUTP VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
 
 * wiring to the converter pair, estimated
 xcwp OUTP VSS cparasitic c=5f
