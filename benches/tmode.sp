@@ -5,8 +5,8 @@ jwl test-mode bench
 .param tstop=235n
 
 * ring constants from the tt run of this bench, held for every corner
-.param tfixed=0p
-.param ratio=1
+.param tfixed=52.1p
+.param ratio=1.025
 .csparam tfixed={tfixed}
 .csparam ratio={ratio}
 .csparam running={running}

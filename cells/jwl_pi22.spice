@@ -15,9 +15,10 @@ xmb1 OUTN BP TB VSS sg13_lv_nmos w=2.7u l=0.13u ng=9 as=0.558p ad=0.558p ps=6.72
 xmb2 OUTP BN TB VSS sg13_lv_nmos w=2.7u l=0.13u ng=9 as=0.558p ad=0.558p ps=6.72u pd=6.72u
 xmtb TB VBN VSS VSS sg13_lv_nmos w=6.3u l=0.5u ng=9 as=1.3p ad=1.3p ps=10.7u pd=10.7u
 
-* three unused positions
-xmd1 OUTN VSS VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u
-xmd2 OUTP VSS VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u
+* three unused positions, with their tail current split evenly to hold the common mode
+xmd1 OUTN VDD TD VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u
+xmd2 OUTP VDD TD VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u
+xmtd TD VBN VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
 
 * wiring to the converter pair, estimated
 xcwp OUTP VSS cparasitic c=5f
