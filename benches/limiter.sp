@@ -62,7 +62,7 @@ co14 o14 0 20f
 co15 o15 0 20f
 corc rclk 0 20f
 
-.save v(xcore.i2p) v(xcore.i2n) v(xcore.q2p) v(xcore.q2n)
+.save v(xcore.i5p) v(xcore.i5n) v(xcore.q5p) v(xcore.q5n)
 + v(p0p) v(p0n) v(p1p) v(p1n) v(p2p) v(p2n) v(p3p) v(p3n)
 + v(p4p) v(p4n) v(p5p) v(p5n) v(p6p) v(p6n) v(p7p) v(p7n)
 
@@ -75,8 +75,8 @@ let inside = time ge tfrom
 let share = mean(inside)
 
 * fundamental and third harmonic over the last two periods, by a plain dft
-let vi = v(xcore.i2p) - v(xcore.i2n)
-let vq = v(xcore.q2p) - v(xcore.q2n)
+let vi = v(xcore.i5p) - v(xcore.i5n)
+let vq = v(xcore.q5p) - v(xcore.q5n)
 let ai = 2*sqrt(mean(vi*cos(w*time)*inside)^2 + mean(vi*sin(w*time)*inside)^2)/share
 let aq = 2*sqrt(mean(vq*cos(w*time)*inside)^2 + mean(vq*sin(w*time)*inside)^2)/share
 let iq_ratio = max(ai/aq, aq/ai)

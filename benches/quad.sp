@@ -26,21 +26,25 @@ xline lp ln ap an bp bn dp dn vbn vdd 0 jwl_line
 xqi ap an bp bn ip in vbn vdd 0 jwl_pi17
 xqq bp bn an ap qp qn vbn vdd 0 jwl_pi17
 
-* next stages: first limiters, the rclk converter
-xli ip in i1p i1n vbn vdd 0 jwl_cml_unit
-xlq qp qn q1p q1n vbn vdd 0 jwl_cml_unit
+* low-pass and first limiter, loaded by the second, as in the core
+xfi ip in i0p i0n 0 jwl_lpf
+xfq qp qn q0p q0n 0 jwl_lpf
+xli i0p i0n i1p i1n vbn vdd 0 jwl_cml_unit
+xlq q0p q0n q1p q1n vbn vdd 0 jwl_cml_unit
+xli2 i1p i1n i2p i2n vbn vdd 0 jwl_cml_unit
+xlq2 q1p q1n q2p q2n vbn vdd 0 jwl_cml_unit
 xrc dp dn rclk vdd 0 jwl_c2c
 crc rclk 0 20f
 
-.save v(ap) v(an) v(bp) v(bn) v(ip) v(in) v(qp) v(qn)
+.save v(ap) v(an) v(bp) v(bn) v(i1p) v(i1n) v(q1p) v(q1n)
 
 .control
 run
 let tfrom = tstop - 2*tper
 let va = v(ap) - v(an)
 let vb = v(bp) - v(bn)
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
+let vi = v(i1p) - v(i1n)
+let vq = v(q1p) - v(q1n)
 meas tran ta when va=0 rise=last
 meas tran tb when vb=0 rise=last
 meas tran ti when vi=0 rise=last

@@ -9,27 +9,36 @@ xline INP INN AP AN BP BN DP DN VBN VDD VSS jwl_line
 xqi AP AN BP BN IP IN VBN VDD VSS jwl_pi17
 xqq BP BN AN AP QP QN VBN VDD VSS jwl_pi17
 
-* limiters
-xli1 IP IN I1P I1N VBN VDD VSS jwl_cml_unit
-xli2 I1P I1N I2P I2N VBN VDD VSS jwl_cml_unit
-xlq1 QP QN Q1P Q1N VBN VDD VSS jwl_cml_unit
-xlq2 Q1P Q1N Q2P Q2N VBN VDD VSS jwl_cml_unit
+* low-pass ahead of the limiters: the line's harmonics would otherwise move
+* the crossings of i and q away from quadrature whenever the line is not at 90 deg
+xfi0 IP IN I0P I0N VSS jwl_lpf
+xfq0 QP QN Q0P Q0N VSS jwl_lpf
 
-* low-pass
-xfi I2P I2N I3P I3N VSS jwl_lpf
-xfq Q2P Q2N Q3P Q3N VSS jwl_lpf
+* limiters, four for the 1.73:1 ratio of a 120 deg line at ss_hot
+xli1 I0P I0N I1P I1N VBN VDD VSS jwl_cml_unit
+xli2 I1P I1N I2P I2N VBN VDD VSS jwl_cml_unit
+xli3 I2P I2N I3P I3N VBN VDD VSS jwl_cml_unit
+xli4 I3P I3N I5P I5N VBN VDD VSS jwl_cml_unit
+xlq1 Q0P Q0N Q1P Q1N VBN VDD VSS jwl_cml_unit
+xlq2 Q1P Q1N Q2P Q2N VBN VDD VSS jwl_cml_unit
+xlq3 Q2P Q2N Q3P Q3N VBN VDD VSS jwl_cml_unit
+xlq4 Q3P Q3N Q5P Q5N VBN VDD VSS jwl_cml_unit
+
+* low-pass ahead of the drivers
+xfi I5P I5N I4P I4N VSS jwl_lpf
+xfq Q5P Q5N Q4P Q4N VSS jwl_lpf
 
 * drivers, five units each for the 120 interpolator positions
-xdi1 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi2 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi3 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi4 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi5 I3P I3N IDP IDN VBN VDD VSS jwl_cml_unit
-xdq1 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq2 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq3 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq4 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq5 Q3P Q3N QDP QDN VBN VDD VSS jwl_cml_unit
+xdi1 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi2 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi3 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi4 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
+xdi5 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
+xdq1 Q4P Q4N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq2 Q4P Q4N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq3 Q4P Q4N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq4 Q4P Q4N QDP QDN VBN VDD VSS jwl_cml_unit
+xdq5 Q4P Q4N QDP QDN VBN VDD VSS jwl_cml_unit
 
 * interpolators, 0 to 157.5 degrees behind i
 xp0 IDP IDN QDP QDN P0P P0N VBN VDD VSS jwl_pi24
