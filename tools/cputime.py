@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Watch ngspice processes and report the CPU time of the longest one.
-
-Run it in the background during a sign-off run; it polls /proc, so a run is
-seen to within one polling interval.
-"""
 import argparse
 import os
 import signal
@@ -28,13 +23,14 @@ def ngspice_times():
         if not fields[0].endswith("(ngspice"):
             continue
         stat = fields[1].split()
-        deck = next((part.decode() for part in command if part.endswith(b".sp")), "?")
+        deck = b" ".join(part for part in command if part).decode(errors="replace")
         times[(int(pid), deck)] = (int(stat[11]) + int(stat[12])) / TICK
     return times
 
 
+# polls /proc, so a run's cpu time is seen to within one interval
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="CPU time of every ngspice run while this runs.")
     parser.add_argument("--interval", type=float, default=0.5)
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
