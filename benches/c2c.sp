@@ -49,21 +49,21 @@ cldc outdc 0 20f
 .control
 * offset: the differential input at which out crosses vdd/2
 dc vdc -0.03 0.03 0.0002
-meas dc vx when v(outdc)=v(half)
+meas dc vx when v(outdc)=v(half) > /dev/null
 let offset_mv = 1000*vx
 print offset_mv
 
 * delay from the differential zero crossing at the pins to out at vdd/2, both rising
-tran 0.5p 12n 6n
+tran 1p 9n 4n
 let vdiff = v(inp)-v(inn)
 let vdiff7 = v(inp7)-v(inn7)
-meas tran tin when vdiff=0 rise=2 td=6n
-meas tran tout when v(out)=v(half) rise=1 td=$&tin
-meas tran tfall when v(out)=v(half) fall=1 td=$&tout
-meas tran tnext when v(out)=v(half) rise=1 td=$&tfall
-meas tran tin7 when vdiff7=0 rise=2 td=6n
-meas tran tout7 when v(out7)=v(half) rise=1 td=$&tin7
-meas tran iavg avg i(vdut) from=$&tout to=$&tnext
+meas tran tin when vdiff=0 rise=2 td=5n > /dev/null
+meas tran tout when v(out)=v(half) rise=1 td=$&tin > /dev/null
+meas tran tfall when v(out)=v(half) fall=1 td=$&tout > /dev/null
+meas tran tnext when v(out)=v(half) rise=1 td=$&tfall > /dev/null
+meas tran tin7 when vdiff7=0 rise=2 td=5n > /dev/null
+meas tran tout7 when v(out7)=v(half) rise=1 td=$&tin7 > /dev/null
+meas tran iavg avg i(vdut) from=$&tout to=$&tnext > /dev/null
 let delay_ps = 1e12*(tout-tin)
 let delay_change_ps = abs(1e12*(tout7-tin7) - delay_ps)
 let duty_dev_pct = abs(100*(tfall-tout)/(tnext-tout) - 50)

@@ -5,8 +5,8 @@ jwl test-mode bench
 .param tstop=235n
 
 * ring constants from the tt run of this bench, held for every corner
-.param tfixed=52.1p
-.param ratio=1.025
+.param tfixed=55.6p
+.param ratio=0.982
 .csparam tfixed={tfixed}
 .csparam ratio={ratio}
 .csparam running={running}

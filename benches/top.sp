@@ -4,7 +4,7 @@ jwl top bench
 .include cells/jwl_core.spice
 .include cells/jwl_top.spice
 .param freq={fin}
-.param tstop={8n + 4/freq}
+.param tstop={12n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}

@@ -22,10 +22,85 @@ A was not a delayed copy of B
    same interpolator-input load as the taps. The separation became
    89.9 deg. The test ring is now eight stages long.
 
+Crossings of I and Q away from a 90 deg line
+   The first whole sign-off run gave I-Q separations of 77.4 to 103.8 deg over the
+   corners and 0.8 to 1.2 GHz, about 0.55 deg of error for each degree of line phase
+   away from 93 deg. The limited, RC-shaped line waveforms are not symmetric about
+   their peaks, so their harmonics move the crossings unless the line is at 90 deg.
+   The same three-pole low-pass was placed on I and Q ahead of the limiters, and the
+   separation after the first limiter became 88.2 to 96.4 deg at tt, ss_hot and
+   ff_cold (88.7 to 92.9 deg from 0.9 to 1.1 GHz).
+
+I/Q ratio at ss_hot
+   With two limiters the ratio after limiting was 1.049 at ss_hot and 1.1 GHz, where
+   the line phase is 108 deg. Three limiters gave 1.036 and four gave 1.010.
+
+Settling at ss_hot
+   With the new converter the top bench at ss_hot and 1.1 GHz rejected its run, because
+   the phases still moved by 0.2 to 1 deg a period after 8 ns. The phase of OUT0 settles
+   with a time constant of about 1 ns from the operating point, and 12 ns of settling
+   leaves under 0.03 deg a period. The bench now settles for 12 ns.
+
 Top bench run time
    The first top run took 412 s of CPU with a 1 ps step limit and 12 ns of
    settling. A 3 ps limit and 8 ns of settling gave the same figures within
    0.01 deg in 124 s.
+
+Interpolators and converters
+----------------------------
+
+Interpolator output common mode
+   At tt the steps repeated +2.6, -0.4, -1.3 and -0.5 deg every 90 deg. Only the
+   active positions carried current, so the output common mode was VDD - 0.24 V in
+   pi24, VDD - 0.31 V in pi22 and VDD - 0.33 V in pi17, and the converter delay
+   follows the common mode. The unused positions now carry their tail current, split
+   evenly between the outputs. The maximum step fell from 2.59 to 2.04 deg and the
+   RMS error from 1.45 to 1.19 deg.
+
+Converter failed at ss_cold
+   The first converter, an NMOS pair on a PMOS mirror with a tail biased from the mirror
+   node, gave only 4 outputs in their slot at ss_cold in the first whole sign-off run,
+   and its 0.7-amplitude copy in the c2c bench did not toggle. Its input offset sigma was
+   6.2 mV over 20 samples, and its delay moved by 20 ps between 0.7 and 1.0 of the input
+   amplitude. The first stage sagged into triode at 1.08 V and -40 C. It was replaced by
+   a resistor-loaded preamplifier that lowers the common mode for a symmetric
+   current-mirror stage, biased from a resistor and diode reference. The offset sigma
+   became 2.84 mV and the delay change 0.06 to 3.9 ps over the corners, at a delay of
+   425 to 710 ps.
+
+Five-transistor stage ahead of an inverter
+   A mirror stage driving an inverter gave 11 to 15 % duty error, because its output
+   balances at the diode voltage rather than at the inverter threshold. The symmetric
+   current-mirror stage balances on equal currents instead.
+
+Feedback-biased inverter
+   An inverter biased by a 4 kohm feedback resistor never toggled, because its gm of
+   about 0.15 mS was below 1/Rf. Larger resistors and devices toggled but were too weak
+   at ss_cold (4.2 to 4.9 % duty error, 520 to 630 ps). The structure was dropped.
+
+Converter inverter ratio
+   A p/n width ratio of 2 in the first inverter gave 5.5 % duty error at ss_cold and
+   1.1 GHz, and 3 gave 4.1 % at ss_hot. A ratio of 2.45 balances the two.
+
+Complementary self-biased converter was slow
+   A Bazes stage behind a diode-loaded preamplifier took 400 to 450 ps, because at a
+   0.5 V input common mode on 1.2 V all four input devices sat near threshold. It was
+   replaced with an NMOS pair on a PMOS mirror.
+
+Cascoded converter stage
+   A cascoded mirror stage with 8 um by 0.5 um inputs reached about 2 mV of offset
+   sigma, but gave 11 % duty error and 360 ps of delay, because the cascode source nodes
+   recovered slowly. The cascodes were dropped.
+
+Pseudo-differential converter latched
+   Inverters on each input with a cross-coupled pair latched, so the 0.7-amplitude copy
+   in the c2c bench never toggled. The inverter threshold does not track the input
+   common mode. The structure was abandoned.
+
+Unbalanced interpolator bench
+   The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
+   than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
+   now give A and B 89 positions each.
 
 Replica bias and mux
 --------------------
