@@ -39,7 +39,7 @@ cl4 outb7 0 20f
 rd3 q3 d3 10k
 rd4 q4 d4 10k
 
-* dc copy for the offset sweep
+* dc copy for the offset sweep; vdc is half the differential input
 vdc dp dcm 0
 vdcm dcm 0 {cm}
 bdn dn 0 v={2*cm}-v(dp)
@@ -50,7 +50,7 @@ cldc outdc 0 20f
 * offset: the differential input at which out crosses vdd/2
 dc vdc -0.03 0.03 0.0002
 meas dc vx when v(outdc)=v(half) > /dev/null
-let offset_mv = 1000*vx
+let offset_mv = 2000*vx
 print offset_mv
 
 * delay from the differential zero crossing at the pins to out at vdd/2, both rising

@@ -61,12 +61,18 @@ Converter failed at ss_cold
    The first converter, an NMOS pair on a PMOS mirror with a tail biased from the mirror
    node, gave only 4 outputs in their slot at ss_cold in the first whole sign-off run,
    and its 0.7-amplitude copy in the c2c bench did not toggle. Its input offset sigma was
-   6.2 mV over 20 samples, and its delay moved by 20 ps between 0.7 and 1.0 of the input
+   12.5 mV over 20 samples, and its delay moved by 20 ps between 0.7 and 1.0 of the input
    amplitude. The first stage sagged into triode at 1.08 V and -40 C. It was replaced by
    a resistor-loaded preamplifier that lowers the common mode for a symmetric
-   current-mirror stage, biased from a resistor and diode reference. The offset sigma
-   became 2.84 mV and the delay change 0.06 to 3.9 ps over the corners, at a delay of
-   425 to 710 ps.
+   current-mirror stage, biased from a resistor and diode reference. It works at every
+   corner, with a delay change of 0.06 to 3.9 ps and a delay of 425 to 710 ps. Its
+   offset sigma is 5.7 mV (see the next entry).
+
+Converter offset read at half its size
+   The c2c bench swept each input by the source voltage in opposite directions, so the
+   differential input was twice the swept value, and it printed half of the offset.
+   The first converter's 6.2 mV and the new one's 2.84 mV were therefore 12.5 mV and
+   5.7 mV. The bench now prints the differential offset.
 
 Five-transistor stage ahead of an inverter
    A mirror stage driving an inverter gave 11 to 15 % duty error, because its output

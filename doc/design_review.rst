@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before design work, by readers who had no part in it and who
 worked concrete cases through it by hand. The first review gave DR1 to DR8, the second
 DR9 to DR12. Each finding that held keeps a test or a run in the project. The figures in
-the status column are schematic figures with estimated wire loads, from the run named
-there.
+the status column are schematic figures with estimated wire loads, from the `signoff run`
+of `.ci/run` on a clean clone of the commit that added this table (2026-12-22), over tt,
+ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ there.
        low-pass, then a linear driver of five units. measure/phase.py gives 2.47° of
        maximum step for −30 dBc at 45° with the 24:0 to 0:24 weights.
      - Rows limiter_ratio and harmonic (limiter bench); test_third_harmonic.
-     - DR1_STATUS
+     - Open. I/Q ratio after limiting 1.000 to 1.009 (met). Third harmonic -22.9 to -26.7 dBc (missed, listed), yet the top bench meets the step, RMS and INL rows at every corner.
    * - DR2
      - Units with a gain near 1 neither hold the amplitude along the line nor sustain the
        test ring.
@@ -33,14 +34,14 @@ there.
      - Units have a small-signal gain of 1.85 or more at every corner.
      - Rows unit_gain and ring_loop_gain (unit bench), line_amplitude (quad bench),
        ring_amplitude (tmode bench).
-     - DR2_STATUS
+     - Met. Unit gain 1.85 to 2.33, ring loop gain 59 to 355, |B|/|A| 0.978 to 0.990, ring amplitude change under 0.16 %.
    * - DR3
      - I and Q cross 90° apart only if B is a delayed copy of A.
      - blocks step_error, rms_error, inl
      - D0 drives BUF as U3 drives U4, and every tap carries the same interpolator-input
        load. The waveform-shape part is DR11.
      - Row quadrature (quad bench, 0.8 to 1.2 GHz).
-     - DR3_STATUS
+     - Open with DR11. 89.65 deg at tt and 1.0 GHz.
    * - DR4
      - Unequal interpolator amplitudes and a slow converter slope turn converter offset
        and delay into step error.
@@ -49,7 +50,7 @@ there.
        tail current, so every interpolator has the same output common mode.
      - Rows interpolator_amplitude, converter_offset, converter_delay and
        step_error_mismatch.
-     - DR4_STATUS
+     - Open. Interpolator outputs 154 to 258 mV (missed at 1.1 GHz), converter offset sigma 5.7 mV and delay change up to 2.7 ps at 1.0 GHz (missed). Mismatch row missed, listed.
    * - DR5
      - tmode on the whole top would run for about 55 minutes a corner.
      - risks testmode_delay
@@ -57,19 +58,19 @@ there.
        stops after VALID.
      - .ci/run prints the CPU time of the longest ngspice runs. The make target that runs
        tmode on the whole top is not built yet.
-     - DR5_STATUS
+     - Run. Longest run 271 s (top, ss_cold), tmode 177 to 213 s, against 3 and 10 minutes.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay
      - The test sequence holds the clock static 2 ns after TEST rises.
      - Row testmode_clock_running (tmode bench at ss_hot with the clock left running).
-     - DR6_STATUS
+     - Met. CODE 184 with the clock held and with it running at ss_hot, delay error 0.02 %.
    * - DR7
      - The budget mapped quadrature error and amplitude ratio to step error wrongly.
      - risks rms_error
      - Exact mappings δ·sin²θ and (ε/2)·sin 2θ.
      - tests/test_phase.py, cases with δ = 4° and a 1.05 ratio.
-     - DR7_STATUS
+     - Run. The phase figures match the phasor calculation within 1e-4 deg. With the 22:9 weight, delta = 4 deg gives 1.71 deg of step and a 1.05 ratio 1.21 deg and 1.61 deg of INL, above the quoted 1.46, 1.0 and 1.4 to 1.6 deg, which assume exact weights; those three cases are kept as expected failures. With exact weights they give 1.45, 1.01 and 1.59 deg.
    * - DR8
      - An enable in the prescaler's first toggle loop misses the 0.65 ns period.
      - minor
@@ -82,7 +83,7 @@ there.
      - blocks step_error, rms_error
      - Four limiters per path.
      - Row limiter_ratio at 0.9 and 1.1 GHz, every corner.
-     - DR9_STATUS
+     - Fixed. Ratio 1.000 to 1.009 at every corner, 0.9 and 1.1 GHz.
    * - DR10
      - With Q = A − B, Q leads I and the outputs come in reverse order, which a bench
        that counts a lead as positive would accept.
@@ -96,7 +97,7 @@ there.
      - blocks step_error, rms_error, inl
      - The same three-pole low-pass on I and Q ahead of the limiters.
      - Row quadrature, now measured after the first limiter.
-     - DR11_STATUS
+     - Open, listed. The separation was 77.4 to 103.8 deg with the low-pass after the limiters only, and is now 88.2 to 96.6 deg over the corners at 0.8 to 1.2 GHz. Six poles met 90 +/- 1.3 deg but starved the limiters at ss_hot.
    * - DR12
      - step_error and rms_error are specified on the extracted core but pass on the
        schematic core.

@@ -34,22 +34,28 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 
 ## Results
 
-Schematic figures with estimated wire loads, from `signoff sim signoff/jewel.toml top
---corner tt --at fin=1e9 --samples 0` (top bench, typical, 1.2 V, 27 °C, 1.0 GHz) and the
-bench runs named beside them. The corners are in the sign-off report of the last CI run
-(build/signoff/jewel/report.json) and in doc/design_review.rst.
+All figures come from the schematic with estimated wire loads, in the `signoff run` of
+`.ci/run` on a clean clone of the commit that added this table (2026-12-22). The typical
+column is tt, 1.2 V, 27 °C and 1.0 GHz. The worst column is the worst of tt, ss_cold, ss_hot
+and ff_cold at 0.9, 1.0 and 1.1 GHz, where the row is judged at every corner. The extracted
+core is not drawn yet.
 
-| figure | limit | typical | run |
-|---|---|---|---|
-| outputs in their slot (phases_ok) | 16 | TOP_PHASES | top, tt, 1.0 GHz |
-| maximum step error | 5° | TOP_STEP | top, tt, 1.0 GHz |
-| RMS step error | 2° | TOP_RMS | top, tt, 1.0 GHz |
-| INL | 6° | TOP_INL | top, tt, 1.0 GHz |
-| duty-cycle deviation | 4 % | TOP_DUTY | top, tt, 1.0 GHz |
-| supply power | 28 mW | TOP_POWER | top, tt, 1.0 GHz |
-| test-mode delay error | 8 % | TMODE_ERR | tmode, tt |
-| bias loop phase margin | 60° | LOOP_PM | loop, tt |
-| start-up time | 1000 ns | STARTUP_NS | startup, tt |
+| figure | limit | typical | worst | bench |
+|---|---|---|---|---|
+| outputs in their slot (phases_ok) | 16 | 16 | 16 | top |
+| maximum step error | 5° | 0.71° | 2.19° (ff_cold, 0.9 GHz) | top |
+| RMS step error | 2° | 0.43° | 1.35° (ff_cold, 0.9 GHz) | top |
+| INL | 6° | 0.57° | 2.09° (ff_cold, 0.9 GHz) | top |
+| 3-sigma step error, 20 mismatch samples | 6° | missed, far over (see below) | | top |
+| duty-cycle deviation | 4 % | 1.50 % | 3.08 % (ss_cold, 1.1 GHz) | top |
+| supply power at 1.2 V, 27 °C, 1.0 GHz | 28 mW | 24.0 mW | | top |
+| test-mode delay error | 8 % | 0.22 % (CODE 193) | 1.38 % (ff_cold) | tmode |
+| bias loop phase margin | 60° | 82.1° | 78.6° (ff_cold) | loop |
+| start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup |
+
+The mismatch row is missed by a wide margin. Of the 20 samples, 2 gave no settled output,
+and the others gave maximum steps of 14 to 44°. The converter's delay varies with a sigma
+of about 16 ps under mismatch (c2c bench), which this first cut does not address.
 
 ## Running
 
