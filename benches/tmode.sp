@@ -20,7 +20,7 @@ vtr0 btrim0 0 0
 xbias iref btrim0 btrim1 btrim2 vbn vdd 0 jwl_rbias
 
 * sequence: 1 ghz lead-in, test rises at 8 ns with the clock running, the
-* clock stops at 10.5 ns (or runs on), the tester clock opens the window at 20 ns
+* clock stops at 10 ns (or runs on), the tester clock opens the window at 20 ns
 vrst rst_n 0 pwl(0 0 2n 0 2.04n {vdd})
 vtest test 0 pwl(0 0 8n 0 8.04n {vdd})
 vtclk tclk 0 pulse(0 {vdd} 20n 40p 40p 100n 200n)

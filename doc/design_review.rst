@@ -58,7 +58,7 @@ ss_cold, ss_hot and ff_cold.
        stops after VALID.
      - .ci/run prints the CPU time of the longest ngspice runs. The make target that runs
        tmode on the whole top is not built yet.
-     - Run. Longest run 271 s (top, ss_cold), tmode 177 to 213 s, against 3 and 10 minutes.
+     - Run. Longest run 341 s (tmode, ff_cold), top runs up to 336 s (ss_cold), against budgets of 3 minutes for top and 10 for tmode. The same runs took about 25 % less CPU time in an earlier run on the same machine.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay
