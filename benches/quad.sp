@@ -58,7 +58,7 @@ meas tran aq pp vq from=$&tfrom to=$&tstop
 let line_phase_deg = 360*((tb - ta)/tper - floor((tb - ta)/tper))
 let iq_sep_deg = 360*((tq - ti)/tper - floor((tq - ti)/tper))
 let b_over_a = ab/aa
-let iq_ratio_in = ai/aq
-print line_phase_deg iq_sep_deg b_over_a iq_ratio_in
+let iq_ratio_first = ai/aq
+print line_phase_deg iq_sep_deg b_over_a iq_ratio_first
 .endc
 .end

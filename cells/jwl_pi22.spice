@@ -1,11 +1,11 @@
 * jwl_pi22
 .subckt jwl_pi22 AP AN BP BN OUTP OUTN VBN VDD VSS
 
-* loads, shared by both pairs
+* loads, shared by both pairs; about 1 kohm for 250 mV at 34 positions
 xrp VDD OUTN VSS rppd w=1u l=3.7u b=0
 xrn VDD OUTP VSS rppd w=1u l=3.7u b=0
 
-* pair a, 22 positions
+* pair a, 22 positions; tails 0.7 um a position, about 22 uA from the unit's bias
 xma1 OUTN AP TA VSS sg13_lv_nmos w=6.6u l=0.13u ng=22 as=1.34p ad=1.25p ps=16.2u pd=15u
 xma2 OUTP AN TA VSS sg13_lv_nmos w=6.6u l=0.13u ng=22 as=1.34p ad=1.25p ps=16.2u pd=15u
 xmta TA VBN VSS VSS sg13_lv_nmos w=15.4u l=0.5u ng=22 as=3.14p ad=2.93p ps=25.8u pd=23.8u

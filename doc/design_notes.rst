@@ -31,6 +31,12 @@ Crossings of I and Q away from a 90 deg line
    separation after the first limiter became 88.2 to 96.4 deg at tt, ss_hot and
    ff_cold (88.7 to 92.9 deg from 0.9 to 1.1 GHz).
 
+Six poles ahead of the limiters
+   Two low-pass sections ahead of the limiters held the separation within 90 +/- 1.3 deg
+   at tt and ff_cold from 0.8 to 1.2 GHz. At ss_hot and 1.1 GHz they left the limiters
+   too little signal: the I/Q ratio after limiting was 1.117, the smallest interpolator
+   output 126 mV, and the top bench lost every output. One section was kept.
+
 I/Q ratio at ss_hot
    With two limiters the ratio after limiting was 1.049 at ss_hot and 1.1 GHz, where
    the line phase is 108 deg. Three limiters gave 1.036 and four gave 1.010.
