@@ -16,7 +16,8 @@ xfi0 IP IN I0P I0N VSS jwl_lpf
 xfq0 QP QN Q0P Q0N VSS jwl_lpf
 
 * limiters, four for the 1.73:1 ratio of a 120 deg line at ss_hot; every one is ac
-* coupled, so neither the input's duty error nor a stage's offset is amplified down the path
+* coupled, so neither the input's duty error nor a stage's offset is amplified down the path.
+* The last is two units, because one cannot drive the drivers' gates at 1 GHz.
 xci1 I0P I0N I0AP I0AN VCML VSS jwl_acc
 xli1 I0AP I0AN I1P I1N VBN VDD VSS jwl_cml_unit
 xci2 I1P I1N I1AP I1AN VCML VSS jwl_acc
@@ -25,6 +26,7 @@ xci3 I2P I2N I2AP I2AN VCML VSS jwl_acc
 xli3 I2AP I2AN I3P I3N VBN VDD VSS jwl_cml_unit
 xci4 I3P I3N I3AP I3AN VCML VSS jwl_acc
 xli4 I3AP I3AN I4P I4N VBN VDD VSS jwl_cml_unit
+xli5 I3AP I3AN I4P I4N VBN VDD VSS jwl_cml_unit
 xcq1 Q0P Q0N Q0AP Q0AN VCML VSS jwl_acc
 xlq1 Q0AP Q0AN Q1P Q1N VBN VDD VSS jwl_cml_unit
 xcq2 Q1P Q1N Q1AP Q1AN VCML VSS jwl_acc
@@ -33,15 +35,16 @@ xcq3 Q2P Q2N Q2AP Q2AN VCML VSS jwl_acc
 xlq3 Q2AP Q2AN Q3P Q3N VBN VDD VSS jwl_cml_unit
 xcq4 Q3P Q3N Q3AP Q3AN VCML VSS jwl_acc
 xlq4 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
+xlq5 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
 
 * drivers, five units each, driven square from the last limiter so that they limit
-xdi I4P I4N I5P I5N VCML VSS jwl_acc
+xdi I4P I4N I5P I5N VCML VSS jwl_accd
 xdi1 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
 xdi2 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
 xdi3 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
 xdi4 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
 xdi5 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdq Q4P Q4N Q5P Q5N VCML VSS jwl_acc
+xdq Q4P Q4N Q5P Q5N VCML VSS jwl_accd
 xdq1 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
 xdq2 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
 xdq3 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit

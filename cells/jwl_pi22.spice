@@ -1,9 +1,10 @@
 * jwl_pi22
 .subckt jwl_pi22 AP AN BP BN OUTP OUTN VBN VDD VSS
 
-* loads, shared by both pairs; about 1 kohm for 250 mV at 34 positions
-xrp VDD OUTN VSS rppd w=1u l=3.7u b=0
-xrn VDD OUTP VSS rppd w=1u l=3.7u b=0
+* loads, shared by both pairs, about 1 kohm; 2 um wide, because their mismatch times
+* the 0.37 V dc drop is the largest offset at the converter
+xrp VDD OUTN VSS rppd w=2u l=7.4u b=0
+xrn VDD OUTP VSS rppd w=2u l=7.4u b=0
 
 * pair a, 22 positions of 0.6 um by 0.26 um
 xma1 OUTN AP TA VSS sg13_lv_nmos w=13.2u l=0.26u ng=22 as=2.688p ad=2.508p ps=23.36u pd=21.56u

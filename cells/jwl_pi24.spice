@@ -1,9 +1,10 @@
 * jwl_pi24
 .subckt jwl_pi24 AP AN BP BN OUTP OUTN VBN VDD VSS
 
-* loads, shared by both pairs; about 1 kohm for 250 mV at 34 positions
-xrp VDD OUTN VSS rppd w=1u l=3.7u b=0
-xrn VDD OUTP VSS rppd w=1u l=3.7u b=0
+* loads, shared by both pairs, about 1 kohm; 2 um wide, because their mismatch times
+* the 0.37 V dc drop is the largest offset at the converter
+xrp VDD OUTN VSS rppd w=2u l=7.4u b=0
+xrn VDD OUTP VSS rppd w=2u l=7.4u b=0
 
 * pair a, 24 positions of 0.6 um by 0.26 um
 xma1 OUTN AP TA VSS sg13_lv_nmos w=14.4u l=0.26u ng=24 as=2.916p ad=2.736p ps=25.32u pd=23.52u
