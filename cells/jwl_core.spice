@@ -37,7 +37,7 @@ xcq4 Q3P Q3N Q3AP Q3AN VCML VSS jwl_acc
 xlq4 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
 xlq5 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
 
-* drivers, five units each, driven square from the last limiter so that they limit
+* drivers, five units each, behind a low-pass and a coupling capacitor
 xdi I4P I4N I5P I5N VCML VSS jwl_accd
 xdi1 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
 xdi2 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
@@ -51,7 +51,7 @@ xdq3 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
 xdq4 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
 xdq5 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
 
-* low-pass into the trunks i' and q', ac coupled onto VCMT
+* trunks i' and q', ac coupled onto VCMT
 xfi IDP IDN ITP ITN VCMT VSS jwl_lpfd
 xfq QDP QDN QTP QTN VCMT VSS jwl_lpfd
 

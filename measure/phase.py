@@ -15,7 +15,6 @@ OUTPUTS = 16
 SLOT = 360.0 / OUTPUTS
 SETTLED_DEG = 0.2
 PERIODS = 3
-OUTPUT_NAME = re.compile(r"(?:v\()?out(\d+)\)?", re.IGNORECASE)
 
 
 class RecordError(Exception):
@@ -81,37 +80,46 @@ def duty_deviation(high_time, period):
 
 # record
 
-def read_outputs(path):
-    """Time and the sixteen output voltages, in output order, from a wrdata file."""
+def read_record(path, names):
+    """Time and the named voltages, in the order of names, from a wrdata file."""
     try:
         with open(path) as handle, warnings.catch_warnings():
             warnings.simplefilter("ignore")
-            names = handle.readline().split()
+            header = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}")
     except ValueError as error:
         raise RecordError(f"garbled data in {path}: {error}")
 
-    if len(names) < OUTPUTS + 1:
-        raise RecordError(f"{path} has {len(names)} columns, {OUTPUTS + 1} expected")
-    matches = [OUTPUT_NAME.fullmatch(name) for name in names[1:]]
-    if names[0].lower() != "time" or not all(matches):
-        raise RecordError(f"unknown header in {path}: {' '.join(names)}")
-    order = [int(match.group(1)) for match in matches]
-    if sorted(order) != list(range(OUTPUTS)):
-        raise RecordError(f"header of {path} does not name out0 to out{OUTPUTS - 1} once each")
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise RecordError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
+    if len(header) < len(names) + 1:
+        raise RecordError(f"{path} has {len(header)} columns, {len(names) + 1} expected")
+    bare = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header[1:]]
+    keys = [name.split(".")[-1] for name in bare]
+    if header[0].lower() != "time" or any(keys.count(name) != 1 for name in names) or len(keys) != len(names):
+        raise RecordError(f"header of {path} does not name {names[0]} to {names[-1]} once each: {' '.join(header)}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise RecordError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds a value that is not a finite number")
 
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"time in {path} does not increase")
-    waves = np.empty((OUTPUTS, time.size))
-    waves[order] = data[:, 1:].T
+    waves = np.empty((len(names), time.size))
+    waves[[keys.index(name) for name in names]] = data[:, 1:].T
     return time, waves
+
+
+def read_outputs(path):
+    """Time and the sixteen output voltages, in output order."""
+    return read_record(path, [f"out{k}" for k in range(OUTPUTS)])
+
+
+def read_interpolators(path):
+    """Time and the eight interpolator outputs, each as the pair p, n."""
+    names = [f"p{k}{side}" for k in range(OUTPUTS // 2) for side in "pn"]
+    return read_record(path, names)
 
 
 # measurement
@@ -135,15 +143,9 @@ def last_edges(edges, end, period):
     return np.array(picked), None
 
 
-def measure(time, waves, fin, vdd):
-    """phases_ok, the problems found, and the figures (empty unless every output is settled)."""
+def measure_edges(rising, falling, end, fin):
+    """phases_ok, the problems found, and the figures (empty unless every phase is settled)."""
     period = 1.0 / fin
-    level = vdd / 2.0
-    end = time[-1]
-    if end - time[0] < PERIODS * period * (1 - 1e-9):
-        raise RecordError(f"the record holds {(end - time[0]) * fin:.2f} periods, {PERIODS} needed")
-
-    rising = [crossings(time, wave, level) for wave in waves]
     edges, problems = [], {}
     for k, wave_edges in enumerate(rising):
         picked, reason = last_edges(wave_edges, end, period)
@@ -175,10 +177,9 @@ def measure(time, waves, fin, vdd):
 
     # duty from the latest complete high pulse
     high = []
-    for k, wave in enumerate(waves):
-        falling = crossings(time, wave, level, rising=False)
-        start = edges[k][1] if falling[-1] > edges[k][1] else edges[k][0]
-        high.append(falling[falling > start][0] - start)
+    for k in range(OUTPUTS):
+        start = edges[k][1] if falling[k][-1] > edges[k][1] else edges[k][0]
+        high.append(falling[k][falling[k] > start][0] - start)
 
     step = steps(theta)
     figures = {
@@ -192,34 +193,97 @@ def measure(time, waves, fin, vdd):
     return phases_ok, problems, figures
 
 
+def measure(time, waves, fin, vdd):
+    """Figures of the sixteen outputs, from their rising and falling VDD/2 crossings."""
+    check_length(time, fin)
+    rising = [crossings(time, wave, vdd / 2.0) for wave in waves]
+    falling = [crossings(time, wave, vdd / 2.0, rising=False) for wave in waves]
+    return measure_edges(rising, falling, time[-1], fin)
+
+
+def measure_interpolators(time, pairs, fin):
+    """Figures of the sixteen phases at the interpolator outputs.
+
+    Output k and output k + 8 are the rising and falling differential crossings of
+    interpolator k, which is what the two converters of each pair see.
+    """
+    check_length(time, fin)
+    rising, falling = [], []
+    for k in range(OUTPUTS):
+        positive, negative = pairs[2 * (k % 8)], pairs[2 * (k % 8) + 1]
+        if k >= 8:
+            positive, negative = negative, positive
+        rising.append(differential_crossings(time, positive, negative))
+        falling.append(differential_crossings(time, positive, negative, rising=False))
+    return measure_edges(rising, falling, time[-1], fin)
+
+
+def check_length(time, fin):
+    if time[-1] - time[0] < PERIODS / fin * (1 - 1e-9):
+        raise RecordError(f"the record holds {(time[-1] - time[0]) * fin:.2f} periods, {PERIODS} needed")
+
+
+def converter_skew(output_figures, core_figures):
+    """Spread of the converter delays, from the phases at the outputs and at the interpolators."""
+    skew = [output_figures[f"phase_{k:02d}_deg"] - core_figures[f"phase_{k:02d}_deg"] for k in range(OUTPUTS)]
+    skew = np.asarray(skew) - np.mean(skew)
+    return float(np.max(np.abs(skew))), float(np.std(skew))
+
+
+def report(phases_ok, problems, figures, prefix="", label="OUT"):
+    print(f"{prefix}phases_ok = {phases_ok}")
+    if problems:
+        listed = ", ".join(f"{label}{k} {reason}" for k, reason in sorted(problems.items()))
+        print(f"run rejected: {listed}")
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {round(value, 4) + 0.0:.4f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase figures of the sixteen outputs from a wrdata record.")
-    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/outputs.txt)")
+    parser = argparse.ArgumentParser(description="Phase figures of the sixteen outputs from wrdata records.")
+    parser.add_argument("record", nargs="?", help="wrdata file of the outputs (default: $SIGNOFF_DIR/outputs.txt)")
+    parser.add_argument("--interpolators", nargs="?", const="", default=None,
+                        help="wrdata file of the interpolator outputs (default with no value: "
+                             "$SIGNOFF_DIR/interpolators.txt); with no output record, only these are measured")
+    parser.add_argument("--core-only", action="store_true", help="measure the interpolator outputs alone")
     parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"), help="input frequency in Hz")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
     args = parser.parse_args(argv)
 
     try:
-        if args.record is None:
-            if not os.environ.get("SIGNOFF_DIR"):
+        folder = os.environ.get("SIGNOFF_DIR")
+        if args.interpolators == "":
+            if not folder:
+                raise RecordError("no interpolator record given and SIGNOFF_DIR is not set")
+            args.interpolators = os.path.join(folder, "interpolators.txt")
+        if args.record is None and not args.core_only:
+            if not folder:
                 raise RecordError("no record given and SIGNOFF_DIR is not set")
-            args.record = os.path.join(os.environ["SIGNOFF_DIR"], "outputs.txt")
+            args.record = os.path.join(folder, "outputs.txt")
+        if args.core_only and args.interpolators is None:
+            raise RecordError("--core-only needs an interpolator record")
         if args.fin is None or not args.fin > 0:
             raise RecordError("the input frequency is not known (SIGNOFF_FIN or --fin)")
-        if args.vdd is None or not args.vdd > 0:
+        if not args.core_only and (args.vdd is None or not args.vdd > 0):
             raise RecordError("the supply is not known (SIGNOFF_VDD or --vdd)")
-        time, waves = read_outputs(args.record)
-        phases_ok, problems, figures = measure(time, waves, args.fin, args.vdd)
+
+        results = {}
+        if not args.core_only:
+            time, waves = read_outputs(args.record)
+            results[""] = measure(time, waves, args.fin, args.vdd)
+        if args.interpolators is not None:
+            time, pairs = read_interpolators(args.interpolators)
+            results["core_" if not args.core_only else ""] = measure_interpolators(time, pairs, args.fin)
     except RecordError as error:
         print(f"phase.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"phases_ok = {phases_ok}")
-    if problems:
-        listed = ", ".join(f"OUT{k} {reason}" for k, reason in sorted(problems.items()))
-        print(f"run rejected: {listed}")
-    for name, value in figures.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+    for prefix, (phases_ok, problems, figures) in results.items():
+        report(phases_ok, problems, figures, prefix, "OUT" if prefix == "" and not args.core_only else "phase ")
+    if "" in results and "core_" in results and results[""][2] and results["core_"][2]:
+        worst, spread = converter_skew(results[""][2], results["core_"][2])
+        print(f"converter_skew_deg = {worst:.4f}")
+        print(f"converter_spread_deg = {spread:.4f}")
     return 0
 
 

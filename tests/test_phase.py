@@ -311,3 +311,78 @@ def test_missing_frequency(record):
     env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_FIN"}
     result, figures = run(path, "--vdd", VDD, env=env)
     assert result.returncode != 0 and not figures and result.stderr
+
+
+# interpolator outputs
+
+def pairs(time, shift_deg=None, offset=0.0):
+    shift_deg = shift_deg or {}
+    waves = []
+    for k in range(8):
+        angle = 2 * np.pi * FIN * (time - OFFSET) - np.radians(22.5 * k + shift_deg.get(k, 0))
+        swing = 0.15 * np.sin(angle)
+        waves += [VDD - 0.2 + swing + offset / 2, VDD - 0.2 - swing - offset / 2]
+    return waves
+
+
+def interpolator_record(path, time, waves):
+    names = ["time"] + [f"v(xdut.p{k}{side})" for k in range(8) for side in "pn"]
+    return write_record(path, time, waves, names)
+
+
+def test_interpolator_phases(tmp_path):
+    time = uneven_time()
+    path = interpolator_record(tmp_path / "interpolators.txt", time, pairs(time))
+    phases_ok, problems, figures = phase.measure_interpolators(*phase.read_interpolators(path), FIN)
+    assert phases_ok == 16 and not problems
+    assert figures["step_err_deg"] < 0.01
+    assert figures["phase_09_deg"] == pytest.approx(202.5, abs=0.01)
+
+
+def test_interpolator_shift_moves_both_edges(tmp_path):
+    time = uneven_time()
+    path = interpolator_record(tmp_path / "interpolators.txt", time, pairs(time, {3: 2.0}))
+    _, _, figures = phase.measure_interpolators(*phase.read_interpolators(path), FIN)
+    assert figures["phase_03_deg"] == pytest.approx(69.5, abs=0.02)
+    assert figures["phase_11_deg"] == pytest.approx(249.5, abs=0.02)
+
+
+def test_interpolator_offset_splits_edges(tmp_path):
+    # a dc offset of 0.15 * sin(1 deg) moves the rising crossing late and the falling one early
+    time = uneven_time()
+    offset = 2 * 0.15 * np.sin(np.radians(1.0))
+    waves = pairs(time)
+    waves[2 * 5] += offset / 2
+    waves[2 * 5 + 1] -= offset / 2
+    path = interpolator_record(tmp_path / "interpolators.txt", time, waves)
+    _, _, figures = phase.measure_interpolators(*phase.read_interpolators(path), FIN)
+    assert figures["phase_05_deg"] == pytest.approx(112.5 - 1.0, abs=0.02)
+    assert figures["phase_13_deg"] == pytest.approx(292.5 + 1.0, abs=0.02)
+
+
+def test_interpolator_record_needs_every_pair(tmp_path):
+    time = uneven_time()
+    waves = pairs(time)[:-2]
+    names = ["time"] + [f"v(xdut.p{k}{side})" for k in range(7) for side in "pn"]
+    path = write_record(tmp_path / "interpolators.txt", time, waves, names)
+    with pytest.raises(phase.RecordError):
+        phase.read_interpolators(path)
+
+
+def test_converter_skew():
+    outputs = {f"phase_{k:02d}_deg": 22.5 * k + (3.0 if k == 6 else 0.0) for k in range(16)}
+    core = {f"phase_{k:02d}_deg": 22.5 * k for k in range(16)}
+    worst, spread = phase.converter_skew(outputs, core)
+    assert worst == pytest.approx(3.0 * 15 / 16)
+    assert spread == pytest.approx(3.0 * np.sqrt(15) / 16)
+
+
+def test_core_only_command(tmp_path):
+    time = uneven_time()
+    path = interpolator_record(tmp_path / "interpolators.txt", time, pairs(time, {2: 1.0}))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--core-only", "--interpolators", str(path),
+                             "--fin", str(FIN)], capture_output=True, text=True)
+    assert result.returncode == 0
+    figures = dict(FIGURE.findall(result.stdout))
+    assert float(figures["step_err_deg"]) == pytest.approx(1.0, abs=0.02)
+    assert "core_" not in result.stdout
