@@ -1,0 +1,317 @@
+import os
+import re
+
+import pya
+
+# layers, GDS numbers
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+         "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+LABEL = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+PITCH = 0.6  # bus and track pitch
+BUS = 0.29  # bus and track width
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+made = {}
+
+
+# netlists
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    number, unit = re.fullmatch(r"([-+.\deE]+?)(meg|[fpnumk])?", text.lower()).groups()
+    return float(number) * scale.get(unit, 1)
+
+
+def read_cells(folder="cells"):
+    found = {}
+    for file in sorted(os.listdir(folder)):
+        if not file.endswith(".spice"):
+            continue
+        text = re.sub(r"\n\+", " ", open(os.path.join(folder, file)).read())
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
+            elements = []
+            for line in match[3].split("\n"):
+                words = line.split()
+                if not words or words[0][0] in "*.":
+                    continue
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                elements.append({"name": words[0], "nodes": nodes[:-1], "model": nodes[-1], "params": params})
+            found[match[1]] = {"ports": match[2].split(), "elements": elements}
+    return found
+
+
+CELLS = read_cells()
+
+
+def size(element, key):
+    return value(element["params"][key]) * 1e6
+
+
+# shapes, in um
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(ly.layer(*LAYER[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, layer, x, y, half):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via(cell, x, y, bottom, top):
+    """A stack of vias from metal index bottom to top (1 is Metal1), with pads on the metals between."""
+    for level in range(bottom, top):
+        square(cell, f"via{level}", x, y, 0.095)
+    for level in range(bottom + 1, top):
+        square(cell, METALS[level - 1], x, y, 0.2)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(ly.layer(*LABEL[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in made:
+        made[key] = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        if made[key] is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+    return made[key]
+
+
+def shapes_of(cell, layer):
+    return sorted((shape.bbox().to_dtype(ly.dbu) for shape in pya.Region(cell.begin_shapes_rec(ly.layer(*LAYER[layer]))).each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def place(parent, child, x, y, mirror=False):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(0, mirror, x, y)))
+
+
+def um(number):
+    return f"{round(number, 4):g}u"
+
+
+# transistor rows
+
+def row(cell, x0, y0, width, length, strips, gates, x_left, x_right):
+    """One nmos with len(gates) fingers at (x0, y0). strips[i] names the net of source/drain strip i and gates[i]
+    the gate of finger i. Gate buses lie above the row, source and drain buses below; returns {net: [bus y]}."""
+    fingers = len(gates)
+    device = pcell("nmos", w=um(width * fingers), l=um(length), ng=str(fingers))
+    place(cell, device, x0, y0)
+    metal = [box for box in shapes_of(device, "m1") if box.height() > 0.5 * width]
+    poly = shapes_of(device, "poly")
+    assert len(metal) == fingers + 1 and len(poly) == fingers, (len(metal), len(poly), fingers)
+    buses = {}
+
+    # gates, one bus per net
+    for level, net in enumerate(dict.fromkeys(gates)):
+        y = y0 + width + 0.45 + PITCH * level
+        for finger, gate in enumerate(gates):
+            if gate != net:
+                continue
+            x = x0 + poly[finger].center().x
+            half = max(length / 2, 0.15)
+            rect(cell, "poly", x - length / 2, y0 + width + 0.1, x + length / 2, y)
+            rect(cell, "poly", x - half, y - 0.15, x + half, y + 0.15)
+            square(cell, "cont", x, y, 0.08)
+            rect(cell, "m1", x - 0.145, y - 0.17, x + 0.145, y + 0.17)
+            square(cell, "via1", x, y, 0.095)
+        rect(cell, "m2", x_left, y - BUS / 2, x_right, y + BUS / 2)
+        buses.setdefault(net, []).append(y)
+
+    # sources and drains, one bus per net
+    for level, net in enumerate(dict.fromkeys(strips)):
+        y = y0 - 0.45 - PITCH * level
+        for strip, name in enumerate(strips):
+            if name != net:
+                continue
+            x = x0 + metal[strip].center().x
+            rect(cell, "m1", x - 0.08, y, x + 0.08, y0 + 0.05)
+            rect(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            square(cell, "via1", x, y, 0.095)
+        rect(cell, "m2", x_left, y - BUS / 2, x_right, y + BUS / 2)
+        buses.setdefault(net, []).append(y)
+    return buses
+
+
+def row_extent(width, strips, gates):
+    """(depth below the row's diffusion, height above it) that its buses take."""
+    return 0.45 + PITCH * (len(set(strips)) - 1) + 0.3, width + 0.45 + PITCH * (len(set(gates)) - 1) + 0.3
+
+
+def row_width(length, fingers):
+    return fingers * (length + 0.38) + 0.3 - 0.08
+
+
+def spread(counts):
+    """A sequence holding each key counts[key] times, as evenly spread as can be."""
+    total, placed, found = sum(counts.values()), dict.fromkeys(counts, 0), []
+    for step in range(total):
+        key = max(counts, key=lambda key: counts[key] * (step + 1) / total - placed[key])
+        placed[key] += 1
+        found.append(key)
+    return found
+
+
+def pair_pattern(devices, outputs, ends=None):
+    """Fingers for the devices whose drains are on outputs: drains alternate between the two outputs, and
+    each source strip feeds one twin finger on either side. ends names the twin group on the outer strips."""
+    groups, spare = [], list(devices)
+    for one in [device for device in devices if device["nodes"][0] == outputs[0]]:
+        twin = next(other for other in spare if other["nodes"][0] == outputs[1] and other["nodes"][2] == one["nodes"][2]
+                    and other["params"]["ng"] == one["params"]["ng"])
+        spare.remove(twin)
+        groups.append((one, twin))
+    counts = {n: int(one["params"]["ng"]) for n, (one, _) in enumerate(groups)}
+    side = sum(counts.values())
+    if side % 2:
+        raise RuntimeError(f"{devices[0]['name']}: an odd number of fingers on each side does not fit the pattern")
+    end = ends if ends is not None else max(counts, key=counts.get)
+    inner = dict(counts)
+    inner[end] -= 1
+    order = [end] + spread(inner) + [end]
+    strips, gates = [], []
+    for position in range(side):
+        drain = position % 2
+        strips += [groups[order[position]][0]["nodes"][2], outputs[drain]]
+        gates += [groups[order[position]][drain]["nodes"][1], groups[order[position + 1]][drain]["nodes"][1]]
+    strips.append(groups[order[side]][0]["nodes"][2])
+    return strips, gates
+
+
+def tail_pattern(devices):
+    """Fingers for current sources that share one source net, each device's fingers together."""
+    strips, gates = [], []
+    for device in devices:
+        drain, gate, source = device["nodes"][:3]
+        fingers = int(device["params"]["ng"])
+        if strips:
+            first = source if strips[-1] == source else drain
+        else:
+            first = drain if fingers % 2 and device is not devices[-1] else source
+        if strips and strips[-1] != first:
+            raise RuntimeError(f"{device['name']} can't share a strip with the device before it")
+        pattern = [first] + [drain if (first == source) == (n % 2 == 0) else source for n in range(fingers)]
+        strips = strips + pattern[1:] if strips else pattern
+        gates += [gate] * fingers
+    return strips, gates
+
+
+def finger_size(device):
+    return round(size(device, "w") / int(device["params"]["ng"]), 4), round(size(device, "l"), 4)
+
+
+# cells
+
+def ptap(cell, x1, x2, y):
+    tie = pcell("ptap1", w=um(x2 - x1), l=um(0.6))
+    place(cell, tie, x1, y)
+    metal = shapes_of(tie, "m1")[-1]
+    middle = y + metal.center().y
+    for step in range(int((x2 - x1 - 0.6) / 1.0) + 1):
+        square(cell, "via1", x1 + 0.4 + step * 1.0, middle, 0.095)
+    return middle
+
+
+def channel(cell, buses, ports, x, bottom, top):
+    """One Metal3 track for each port and each net that has more than one bus, with a via on each of its buses."""
+    tracks, nets = {}, [net for net in ports] + [net for net in buses if net not in ports and len(buses[net]) > 1]
+    for n, net in enumerate(nets):
+        xt = x + PITCH * n
+        low, high = (bottom, top) if net in ports else (min(buses[net]), max(buses[net]))
+        rect(cell, "m3", xt - BUS / 2, low - BUS / 2, xt + BUS / 2, high + BUS / 2)
+        for y in buses.get(net, []):
+            square(cell, "via2", xt, y, 0.095)
+        tracks[net] = xt
+        if net in ports:
+            label(cell, "m3", net, xt, (low + high) / 2)
+    return tracks, x + PITCH * len(nets)
+
+
+def amplifier(name, dummies=False):
+    """A resistor-loaded nmos stage: rows of fingers from the tails up, the loads above them, and a Metal3
+    track on the right for each port."""
+    spec = CELLS[name]
+    ports = spec["ports"]
+    outputs = [net for net in ports if net.startswith("OUT")]
+    outputs = [next(net for net in outputs if net.endswith("N")), next(net for net in outputs if net.endswith("P"))]
+    mos = [one for one in spec["elements"] if one["model"] == "sg13_lv_nmos"]
+    loads = [one for one in spec["elements"] if one["model"] == "rppd"]
+
+    # rows by finger size, the pair with the shortest fingers on top
+    rows = {}
+    for device in mos:
+        rows.setdefault(finger_size(device), []).append(device)
+    drawn = []
+    for (width, length), devices in sorted(rows.items(), key=lambda item: -item[0][1]):
+        if all(device["nodes"][0] in outputs for device in devices):
+            shortest = length == min(key[1] for key in rows)
+            end = None
+            groups = [one for one in devices if one["nodes"][0] == outputs[0]]
+            if dummies and shortest:
+                end = next((n for n, one in enumerate(groups) if one["nodes"][2] == "VSS"), 0)
+            strips, gates = pair_pattern(devices, outputs, end)
+            if dummies and shortest:
+                strips, gates = [strips[0]] + strips + [strips[-1]], [strips[0]] + gates + [strips[-1]]
+        else:
+            strips, gates = tail_pattern(devices)
+        drawn.append((width, length, strips, gates))
+
+    widest = max(row_width(length, len(gates)) for width, length, strips, gates in drawn)
+    cell = ly.create_cell(name)
+    count = {}
+    for width, length, strips, gates in drawn:
+        for net in set(strips) | set(gates):
+            count[net] = count.get(net, 0) + 1
+    tracks = len(ports) + len([net for net in count if net not in ports and count[net] > 1])
+    x_right = widest + 0.9 + PITCH * tracks
+    buses, y = {}, 0.0
+    tie = ptap(cell, 0, widest, y)
+    rect(cell, "m2", -0.1, tie - BUS / 2, x_right, tie + BUS / 2)
+    buses.setdefault("VSS", []).append(tie)
+    y += 1.0
+    for width, length, strips, gates in drawn:
+        below, above = row_extent(width, strips, gates)
+        y0 = y + below
+        x0 = (widest - row_width(length, len(gates))) / 2
+        for net, found in row(cell, x0, y0, width, length, strips, gates, -0.1, x_right).items():
+            buses.setdefault(net, []).extend(found)
+        y = y0 + above + 0.2
+    pair_bus = {net: max(buses[net]) for net in outputs}
+
+    # loads
+    y += 1.0
+    spacing = 2.0
+    lengths = {size(one, "l") for one in loads}
+    for n, load in enumerate(sorted(loads, key=lambda one: outputs.index(one["nodes"][1]))):
+        width, length = size(load, "w"), size(load, "l")
+        x = widest / 2 + (n - 0.5) * (spacing + width) - width / 2
+        body = pcell("rppd", w=um(width), l=um(length), b="0")
+        place(cell, body, x, y + 0.61)
+        xc = x + width / 2
+        via(cell, xc, y + 0.61 - 0.28, 1, 3)
+        rect(cell, "m3", xc - BUS / 2, pair_bus[load["nodes"][1]] - BUS / 2, xc + BUS / 2, y + 0.61 - 0.28 + 0.2)
+        square(cell, "via2", xc, pair_bus[load["nodes"][1]], 0.095)
+        square(cell, "via1", xc, y + 0.61 + length + 0.28, 0.095)
+    top = y + 0.61 + max(lengths) + 0.28
+    rect(cell, "m2", -0.1, top - BUS / 2, x_right, top + BUS / 2)
+    buses.setdefault(loads[0]["nodes"][0], []).append(top)
+
+    channel(cell, buses, ports, widest + 0.9, -0.3, top + 0.3)
+    return cell
+
+
+def main():
+    os.makedirs("build/layout", exist_ok=True)
+    for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
+        amplifier(name, dummies=name.startswith("jwl_pi"))
+    ly.write("build/layout/jwl_core.gds")
+
+
+main()
