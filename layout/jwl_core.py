@@ -307,10 +307,75 @@ def amplifier(name, dummies=False):
     return cell
 
 
+def network(name):
+    """Resistors and MIM capacitors in a row over a bus for each net, with the port tracks on the right."""
+    spec = CELLS[name]
+    ports = spec["ports"]
+    parts = [one for one in spec["elements"] if one["model"] in ("rppd", "cap_cmim")]
+    nets = list(dict.fromkeys(net for one in parts for net in one["nodes"][:2]))
+    nets = [net for net in ports if net in nets or net == "VSS"] + [net for net in nets if net not in ports]
+    bus = {net: 1.2 + PITCH * n for n, net in enumerate(nets)}
+    base = max(bus.values()) + 1.2
+    cell = ly.create_cell(name)
+
+    x, top = 0.5, base
+    for part in [one for one in parts if one["model"] == "rppd"]:
+        width, length = size(part, "w"), size(part, "l")
+        place(cell, pcell("rppd", w=um(width), l=um(length), b="0"), x, base + 0.61)
+        low, high = base + 0.61 - 0.28, base + 0.61 + length + 0.28
+        middle, beside = x + width / 2, x + width + 0.2 + 0.6
+        via(cell, middle, low, 1, 3)
+        rect(cell, "m3", middle - BUS / 2, bus[part["nodes"][0]] - BUS / 2, middle + BUS / 2, low + 0.2)
+        square(cell, "via2", middle, bus[part["nodes"][0]], 0.095)
+        square(cell, "via1", middle, high, 0.095)
+        rect(cell, "m2", middle - 0.2, high - 0.2, beside + 0.2, high + 0.2)
+        square(cell, "via2", beside, high, 0.095)
+        rect(cell, "m3", beside - BUS / 2, bus[part["nodes"][1]] - BUS / 2, beside + BUS / 2, high + 0.2)
+        square(cell, "via2", beside, bus[part["nodes"][1]], 0.095)
+        x, top = beside + 1.0, max(top, high + 0.3)
+
+    x += 1.0
+    for part in [one for one in parts if one["model"] == "cap_cmim"]:
+        width, length = size(part, "w"), size(part, "l")
+        plate = pcell("cmim", w=um(width), l=um(length))
+        bottom = base + 2.6
+        place(cell, plate, x, bottom)
+        inner = shapes_of(plate, "tm1")[0]
+
+        # bottom plate, through Metal5's margin
+        xb = x + 1.0
+        via(cell, xb, bottom - 0.3, 3, 5)
+        rect(cell, "m3", xb - BUS / 2, bus[part["nodes"][1]] - BUS / 2, xb + BUS / 2, bottom - 0.3 + 0.2)
+        square(cell, "via2", xb, bus[part["nodes"][1]], 0.095)
+
+        # top plate, on a TopMetal1 tab past the bottom plate
+        xt, land = x + width - 1.6, bottom - 0.6 - 0.3 - 0.31
+        rect(cell, "tm1", xt - 0.82, land - 0.82, xt + 0.82, bottom + inner.bottom + 0.5)
+        square(cell, "topvia1", xt, land, 0.21)
+        square(cell, "m5", xt, land, 0.31)
+        via(cell, xt, land, 3, 5)
+        rect(cell, "m3", xt - BUS / 2, bus[part["nodes"][0]] - BUS / 2, xt + BUS / 2, land + 0.2)
+        square(cell, "via2", xt, bus[part["nodes"][0]], 0.095)
+        x, top = x + width + 0.6 + 2.4, max(top, bottom + length + 0.6)
+
+    widest = x
+    x_right = widest + 0.6 + PITCH * len(ports)
+    tie = ptap(cell, 0, widest, 0.0)
+    rect(cell, "m2", -0.1, tie - BUS / 2, x_right, tie + BUS / 2)
+    buses = {net: [y] for net, y in bus.items()}
+    buses["VSS"] = buses.get("VSS", []) + [tie]
+    for net, y in bus.items():
+        rect(cell, "m2", -0.1, y - BUS / 2, x_right, y + BUS / 2)
+    channel(cell, buses, ports, widest + 0.6, -0.3, top + 0.3)
+    return cell
+
+
 def main():
     os.makedirs("build/layout", exist_ok=True)
     for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
         amplifier(name, dummies=name.startswith("jwl_pi"))
+    for name in ["jwl_acc", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
+        network(name)
     ly.write("build/layout/jwl_core.gds")
 
 
