@@ -12,6 +12,8 @@ METALS = ["m1", "m2", "m3", "m4", "m5"]
 PITCH = 0.6  # bus and track pitch
 BUS = 0.29  # bus and track width
 
+TRACKS = {}  # cell: {net: x of its port track}
+
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
@@ -231,6 +233,7 @@ def channel(cell, buses, ports, x, bottom, top):
         tracks[net] = xt
         if net in ports:
             label(cell, "m3", net, xt, (low + high) / 2)
+    TRACKS[cell.name] = tracks
     return tracks, x + PITCH * len(nets)
 
 
@@ -370,12 +373,109 @@ def network(name):
     return cell
 
 
+# placement and wiring between cells
+
+class Placed:
+    """An instance, with its port tracks in the parent's coordinates."""
+
+    def __init__(self, parent, cell, x, y, mirror=False):
+        box = cell.dbbox()
+        self.cell, self.mirror = cell, mirror
+        self.left = x - box.right if mirror else x + box.left
+        self.right = x - box.left if mirror else x + box.right
+        self.bottom, self.top = y + box.bottom, y + box.top
+        self.x = x
+        parent.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(2 if mirror else 0, mirror, x, y)))
+
+    def track(self, net):
+        local = TRACKS[self.cell.name][net]
+        return self.x - local if self.mirror else self.x + local
+
+
+def across(cell, y, xs, extend=()):
+    """A Metal4 wire at y, with a via down to the Metal3 track at each of xs."""
+    ends = list(xs) + list(extend)
+    rect(cell, "m4", min(ends) - BUS / 2, y - BUS / 2, max(ends) + BUS / 2, y + BUS / 2)
+    for x in xs:
+        square(cell, "via3", x, y, 0.095)
+
+
+def drop(cell, x, y1, y2):
+    """A Metal5 wire from y1 to y2, with a via down to Metal4 at each end."""
+    rect(cell, "m5", x - BUS / 2, min(y1, y2) - 0.2, x + BUS / 2, max(y1, y2) + 0.2)
+    for y in (y1, y2):
+        square(cell, "via4", x, y, 0.095)
+        square(cell, "m4", x, y, 0.19)
+
+
+def line():
+    """D0 to D1 in one row of identical units, each tap's load under the unit that drives it."""
+    spec = CELLS["jwl_line"]
+    cell = ly.create_cell("jwl_line")
+    unit, load = ly.cell("jwl_cml_unit"), ly.cell("jwl_qs")
+    pitch = max(unit.dbbox().width(), load.dbbox().width()) + 2.0
+    chain = [one for one in spec["elements"] if one["model"] == "jwl_cml_unit"]
+    loads = [one for one in spec["elements"] if one["model"] == "jwl_qs"]
+    rise = load.dbbox().height() + 4.0
+    units = {one["name"]: Placed(cell, unit, pitch * n, rise) for n, one in enumerate(chain)}
+    driver = {one["nodes"][2]: one["name"] for one in chain}
+    tied = {}
+    for one in loads:
+        source = units[driver[one["nodes"][0]]]
+        tied[one["name"]] = Placed(cell, load, source.x, 0.0)
+        tied[one["name"]].name = one["name"]
+
+    # supplies, one rail each along both rows
+    left = -2.0
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        across(cell, rise + 1.0 + PITCH * n, [one.track(net) for one in units.values()], [left - PITCH * n])
+    for n, net in enumerate(["VSS", "VDD"]):
+        across(cell, 1.0 + PITCH * n, [one.track(port) for one in tied.values() for port in CELLS["jwl_qs"]["ports"]
+                                      if one_net(spec, one, port) == net], [left - PITCH * n])
+        drop(cell, left - PITCH * n, rise + 1.0 + PITCH * n, 1.0 + PITCH * n)
+
+    # chain, each unit's outputs to the next unit's inputs
+    for one in chain:
+        here = units[one["name"]]
+        for n, net in enumerate(one["nodes"][2:4]):
+            ends = [here.track(["OUTP", "OUTN"][n])]
+            ends += [units[other["name"]].track(["INP", "INN"][other["nodes"].index(net)]) for other in chain if net in other["nodes"][:2]]
+            if len(ends) > 1:
+                across(cell, rise + 3.4 + PITCH * n, ends)
+
+            # tap to its load, down on Metal5
+            for other in loads:
+                if net in other["nodes"][:4]:
+                    x, y = here.track(["OUTP", "OUTN"][n]), 2.8 + PITCH * n
+                    square(cell, "via3", x, rise + 0.4, 0.095)
+                    drop(cell, x, rise + 0.4, y)
+                    ports = [port for port, node in zip(CELLS["jwl_qs"]["ports"], other["nodes"]) if node == net]
+                    across(cell, y, [tied[other["name"]].track(port) for port in ports], [x])
+
+    # ports
+    for port in spec["ports"]:
+        for one in chain:
+            if port in one["nodes"]:
+                here = units[one["name"]]
+                local = CELLS["jwl_cml_unit"]["ports"][one["nodes"].index(port)]
+                label(cell, "m3", port, here.track(local), rise + 0.5 * unit.dbbox().height())
+                break
+    return cell
+
+
+def one_net(spec, placed, port):
+    """The net of the parent that a placed cell's port is on."""
+    element = next(one for one in spec["elements"] if one["name"] == placed.name)
+    return element["nodes"][CELLS[element["model"]]["ports"].index(port)]
+
+
 def main():
     os.makedirs("build/layout", exist_ok=True)
     for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
         amplifier(name, dummies=name.startswith("jwl_pi"))
     for name in ["jwl_acc", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
         network(name)
+    line()
     ly.write("build/layout/jwl_core.gds")
 
 
