@@ -13,6 +13,7 @@ PITCH = 0.6  # bus and track pitch
 BUS = 0.29  # bus and track width
 
 TRACKS = {}  # cell: {net: x of its port track}
+LINE = {}  # the line's units, and the height of their row
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -379,6 +380,7 @@ class Placed:
     """An instance, with its port tracks in the parent's coordinates."""
 
     def __init__(self, parent, cell, x, y, mirror=False):
+        x, y = round(x, 2), round(y, 2)  # the kit's grid is 5 nm
         box = cell.dbbox()
         self.cell, self.mirror = cell, mirror
         self.left = x - box.right if mirror else x + box.left
@@ -418,6 +420,7 @@ def line():
     loads = [one for one in spec["elements"] if one["model"] == "jwl_qs"]
     rise = load.dbbox().height() + 4.0
     units = {one["name"]: Placed(cell, unit, pitch * n, rise) for n, one in enumerate(chain)}
+    LINE.update(units, rise=rise)
     driver = {one["nodes"][2]: one["name"] for one in chain}
     tied = {}
     for one in loads:
@@ -469,6 +472,204 @@ def one_net(spec, placed, port):
     return element["nodes"][CELLS[element["model"]]["ports"].index(port)]
 
 
+def core():
+    """Rows from the interpolators up to the line, I on the left and Q mirrored on the right; Metal4 runs
+    along the rows and Metal5 between them, in a gap on the I/Q axis and in columns at the left edge."""
+    spec = CELLS["jwl_core"]
+    cell = ly.create_cell("jwl_core")
+    element = {one["name"]: one for one in spec["elements"]}
+    gap, space = 12.0, 6.0
+    placed = {}
+
+    def put(name, x, y, mirror=False):
+        model = element[name]["model"]
+        placed[name] = Placed(cell, ly.cell(model), x, y, mirror)
+        placed[name].name = name
+        return placed[name]
+
+    def pin(name, port):
+        """x of the track that carries a port of an instance."""
+        return placed[name].track(port)
+
+    def net_of(name, port):
+        return element[name]["nodes"][CELLS[element[name]["model"]]["ports"].index(port)]
+
+    def pins(net, names):
+        return [pin(name, port) for name in names for port in CELLS[element[name]["model"]]["ports"] if net_of(name, port) == net]
+
+    def side_row(names, y, inward=True):
+        """Cells from the axis outwards on the I side and their mirror images on the Q side."""
+        x = -gap / 2
+        for name in names:
+            box = ly.cell(element[name]["model"]).dbbox()
+            put(name, x - box.right, y)
+            x -= box.width() + 1.5
+        return x
+
+    # interpolators
+    interpolators = [f"xp{n}" for n in range(8)]
+    step = max(ly.cell(element[name]["model"]).dbbox().width() for name in interpolators) + 3.0
+    for n, name in enumerate(interpolators):
+        x = -gap / 2 - (4 - n) * step if n < 4 else gap / 2 + (n - 4) * step
+        put(name, x + 0.1, 0.0)
+    y1 = 0.0
+    top1 = max(placed[name].top for name in interpolators)
+
+    # low-pass into the trunks
+    y2 = top1 + space
+    lpfd = ly.cell("jwl_lpfd").dbbox()
+    put("xfi", -gap / 2 - lpfd.right, y2)
+    put("xfq", gap / 2 + lpfd.right, y2, True)
+    top2 = y2 + lpfd.height()
+
+    # drivers
+    y3 = top2 + space
+    drivers = {"i": ["xdi"] + [f"xdi{n}" for n in range(1, 6)], "q": ["xdq"] + [f"xdq{n}" for n in range(1, 6)]}
+    limiters = {"i": ["xli4", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
+                "q": ["xlq4", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
+    y4 = y3 + ly.cell("jwl_acc").dbbox().height() + space
+    y5 = y4 + ly.cell("jwl_acc").dbbox().height() + space
+    for side, sign in (("i", -1), ("q", 1)):
+        for y, names in ((y3, drivers[side]), (y4, limiters[side])):
+            x = gap / 2
+            for name in names:
+                box = ly.cell(element[name]["model"]).dbbox()
+                put(name, sign * (x + box.right), y, sign > 0)
+                x += box.width() + 1.5
+
+    # quadrature stage, its low-pass and the common-mode string
+    vcm = ly.cell("jwl_vcm").dbbox()
+    put("xvcm", -vcm.center().x, y5)
+    qs, lpf = ly.cell("jwl_qs").dbbox(), ly.cell("jwl_lpf").dbbox()
+    inner = vcm.width() / 2 + 2.0
+    put("xqi", -inner - qs.right, y5)
+    put("xqq", inner + qs.right, y5, True)
+    put("xfi0", -inner - qs.width() - 2.0 - lpf.right, y5)
+    put("xfq0", inner + qs.width() + 2.0 + lpf.right, y5, True)
+    y6 = y5 + vcm.height() + space
+
+    # line
+    line_box = ly.cell("jwl_line").dbbox()
+    line_x = -line_box.center().x
+    line_x = put("xline", line_x, y6).x
+
+    left = min(one.left for one in placed.values()) - 3.0
+    right = max(one.right for one in placed.values()) + 3.0
+    columns = {"VSS": left, "VDD": left - PITCH, "VBN": left - 2 * PITCH}
+    rails = {}
+
+    def rail(y, net, names, ends=()):
+        across(cell, y, pins(net, names), [columns[net]] + list(ends))
+        rails.setdefault(net, []).append(y)
+
+    # row 1: trunks of equal length across every interpolator, fed on the axis
+    trunks = ["ITP", "ITN", "QTP", "QTN"]
+    low, high = min(one.left for one in map(placed.get, interpolators)), max(one.right for one in map(placed.get, interpolators))
+    feed = {"ITP": -2.4, "ITN": -3.0, "QTP": 2.4, "QTN": 3.0}
+    for n, net in enumerate(trunks):
+        across(cell, y1 + 1.0 + PITCH * n, pins(net, interpolators), [low, high])
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        rail(y1 + 3.4 + PITCH * n, net, interpolators)
+
+    # row 2: drivers' low-pass, from the axis down to the trunks
+    for name, nets in (("xfi", ("ITP", "ITN")), ("xfq", ("QTP", "QTN"))):
+        for n, net in enumerate(nets):
+            y = y2 + 2.2 + PITCH * n
+            across(cell, y, pins(net, [name]), [feed[net]])
+            drop(cell, feed[net], y, y1 + 1.0 + PITCH * trunks.index(net))
+    rail(y2 + 4.0, "VSS", ["xfi", "xfq"])
+    across(cell, y2 + 3.4, pins("VCMT", ["xfi", "xfq"]), [0.0])
+
+    # row 3: coupling into the drivers, drivers into the low-pass
+    for side, sign in (("i", -1), ("q", 1)):
+        names = drivers[side]
+        out = net_of(names[1], "OUTP"), net_of(names[1], "OUTN")
+        for n, net in enumerate(out):
+            x = sign * (1.2 + PITCH * n)
+            y = y3 + 3.4 + PITCH * n
+            across(cell, y, pins(net, names), [x])
+            drop(cell, x, y, y2 + 1.0 + PITCH * n)
+            across(cell, y2 + 1.0 + PITCH * n, pins(net, ["xfi" if side == "i" else "xfq"]), [x])
+        for n, port in enumerate(["OUTP", "OUTN"]):
+            across(cell, y3 + 4.6 + PITCH * n, pins(net_of(names[0], port), names))
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        rail(y3 + 1.0 + PITCH * n, net, drivers["i"] + drivers["q"])
+    across(cell, y3 + 2.8, pins("VCML", drivers["i"] + drivers["q"]), [-0.6])
+
+    # row 4: limiters, each through its coupling cell; the last one's output down the axis
+    for side, sign in (("i", -1), ("q", 1)):
+        names = limiters[side]
+        for name in names:
+            for n, port in enumerate(["OUTP", "OUTN"]):
+                net = net_of(name, port)
+                users = [other for other in names if net in element[other]["nodes"][:2]]
+                if users:
+                    across(cell, y4 + 3.4 + PITCH * n, pins(net, [name] + users))
+        last = names[0]
+        for n, port in enumerate(["OUTP", "OUTN"]):
+            net = net_of(last, port)
+            x = sign * (1.2 + PITCH * n)
+            across(cell, y4 + 8.5 + PITCH * n, pins(net, [last]), [x])
+            drop(cell, x, y4 + 8.5 + PITCH * n, y3 + 8.5 + PITCH * n)
+            across(cell, y3 + 8.5 + PITCH * n, pins(net, [drivers[side][0]]), [x])
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        rail(y4 + 1.0 + PITCH * n, net, limiters["i"] + limiters["q"])
+    across(cell, y4 + 2.8, pins("VCML", limiters["i"] + limiters["q"]), [-0.6])
+
+    # row 5: quadrature stage, its low-pass, and the outer drop to the first coupling cells
+    for side, sign, quad, filt in (("i", -1, "xqi", "xfi0"), ("q", 1, "xqq", "xfq0")):
+        for n, port in enumerate(["OUTP", "OUTN"]):
+            across(cell, y5 + 5.2 + PITCH * n, pins(net_of(quad, port), [quad, filt]))
+            net = net_of(filt, port)
+            x = (left + 1.6 - PITCH * n) if sign < 0 else (right - 1.6 + PITCH * n)
+            across(cell, y5 + 6.4 + PITCH * n, pins(net, [filt]), [x])
+            drop(cell, x, y5 + 6.4 + PITCH * n, y4 + 4.6 + PITCH * n)
+            across(cell, y4 + 4.6 + PITCH * n, pins(net, [limiters[side][-1]]), [x])
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        names = ["xqi", "xqq", "xvcm"] + (["xfi0", "xfq0"] if net == "VSS" else [])
+        rail(y5 + 1.0 + PITCH * n, net, names)
+    for x, net, rows in ((0.0, "VCMT", [y2 + 3.4]), (-0.6, "VCML", [y4 + 2.8, y3 + 2.8])):
+        y = y5 + (7.6 if net == "VCMT" else 8.2)
+        across(cell, y, pins(net, ["xvcm"]), [x])
+        drop(cell, x, y, rows[-1])
+        for other in rows[:-1]:
+            square(cell, "via4", x, other, 0.095)
+
+    # row 6: the line's taps down to the quadrature stage
+    rise = LINE["rise"]
+    for n, (unit, port) in enumerate([("xbuf", "OUTP"), ("xbuf", "OUTN"), ("xu4", "OUTP"), ("xu4", "OUTN")]):
+        net = net_of("xline", ["AP", "AN", "BP", "BN"][n])
+        x = line_x + LINE[unit].track(port)
+        square(cell, "via3", x, y6 + rise + 5.0, 0.095)
+        drop(cell, x, y6 + rise + 5.0, y5 + 2.8 + PITCH * n)
+        across(cell, y5 + 2.8 + PITCH * n, pins(net, ["xqi", "xqq"]), [x])
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        y = y6 + rise + 6.0 + PITCH * n
+        across(cell, y, [line_x + LINE["xd0"].track(net)], [columns[net]])
+        rails.setdefault(net, []).append(y)
+
+    # supply columns
+    for net, x in columns.items():
+        drop(cell, x, min(rails[net]), max(rails[net]))
+        for y in rails[net]:
+            square(cell, "via4", x, y, 0.095)
+
+    # ports
+    for port in spec["ports"]:
+        if port in ("INP", "INN", "DP", "DN"):
+            unit, local = ("xd0", ["INP", "INN"][port == "INN"]) if port in ("INP", "INN") else ("xd1", ["OUTP", "OUTN"][port == "DN"])
+            label(cell, "m3", port, line_x + LINE[unit].track(local), y6 + rise + 8.0)
+        elif port == "VCML":
+            label(cell, "m3", port, pin("xvcm", "VCML"), y5 + 10.0)
+        elif port in ("VBN", "VDD", "VSS"):
+            label(cell, "m4", port, columns[port] + 1.0, rails[port][0])
+        else:
+            name = next(one for one in interpolators if port in element[one]["nodes"])
+            local = CELLS[element[name]["model"]]["ports"][element[name]["nodes"].index(port)]
+            label(cell, "m3", port, pin(name, local), y1 + 10.0)
+    return cell
+
+
 def main():
     os.makedirs("build/layout", exist_ok=True)
     for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
@@ -476,6 +677,7 @@ def main():
     for name in ["jwl_acc", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
         network(name)
     line()
+    core()
     ly.write("build/layout/jwl_core.gds")
 
 
