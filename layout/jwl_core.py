@@ -525,10 +525,15 @@ def core():
     # drivers
     y3 = top2 + space
     drivers = {"i": ["xdi"] + [f"xdi{n}" for n in range(1, 6)], "q": ["xdq"] + [f"xdq{n}" for n in range(1, 6)]}
-    limiters = {"i": ["xli4", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
-                "q": ["xlq4", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
-    y4 = y3 + ly.cell("jwl_acc").dbbox().height() + space
-    y5 = y4 + ly.cell("jwl_acc").dbbox().height() + space
+    limiters = {"i": ["xli4", "xli5", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
+                "q": ["xlq4", "xlq5", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
+    last = {"i": ["xli4", "xli5"], "q": ["xlq4", "xlq5"]}
+
+    def height(names):
+        return max(ly.cell(element[name]["model"]).dbbox().height() for name in names)
+
+    y4 = y3 + height(drivers["i"]) + space
+    y5 = y4 + height(limiters["i"]) + space
     for side, sign in (("i", -1), ("q", 1)):
         for y, names in ((y3, drivers[side]), (y4, limiters[side])):
             x = gap / 2
@@ -605,11 +610,10 @@ def core():
                 users = [other for other in names if net in element[other]["nodes"][:2]]
                 if users:
                     across(cell, y4 + 3.4 + PITCH * n, pins(net, [name] + users))
-        last = names[0]
         for n, port in enumerate(["OUTP", "OUTN"]):
-            net = net_of(last, port)
+            net = net_of(last[side][0], port)
             x = sign * (1.2 + PITCH * n)
-            across(cell, y4 + 8.5 + PITCH * n, pins(net, [last]), [x])
+            across(cell, y4 + 8.5 + PITCH * n, pins(net, last[side]), [x])
             drop(cell, x, y4 + 8.5 + PITCH * n, y3 + 8.5 + PITCH * n)
             across(cell, y3 + 8.5 + PITCH * n, pins(net, [drivers[side][0]]), [x])
     for n, net in enumerate(["VSS", "VDD", "VBN"]):
@@ -674,7 +678,7 @@ def main():
     os.makedirs("build/layout", exist_ok=True)
     for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
         amplifier(name, dummies=name.startswith("jwl_pi"))
-    for name in ["jwl_acc", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
+    for name in ["jwl_acc", "jwl_accd", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
         network(name)
     line()
     core()
