@@ -147,3 +147,31 @@ Start-up bench run time
    With a 2 ps step and 1100 ns the start-up deck ran for over 5 minutes at
    each corner. A 20 ps step and 600 ns, with a guard on VBN drift, cut it to
    about 2.6 minutes.
+
+Layout
+------
+
+LVS refused the wire estimates
+   The cparasitic capacitors in cells/*.spice stand in for wiring until the
+   layout is extracted, and LVS counts them as ideal elements that no layout
+   can hold. make layout writes the LVS schematic to build/layout/schematic
+   as the cells with those lines removed, so the sizes still come from the
+   cells alone.
+
+Sink fingers split into two rows
+   The script groups transistors into rows by finger width, and 2.1 um over
+   three fingers did not equal 4.9 um over seven in floating point. The
+   interpolator sinks fell into two rows with an odd number of fingers on each
+   output, which the interleaving cannot place. Finger sizes are rounded to
+   0.1 nm before they are compared.
+
+Cells placed off the 5 nm grid
+   Cells centred on the I/Q axis landed at half-nanometre offsets, and the
+   kit's deck reported every shape in them as off grid. Placements are
+   rounded to 10 nm, and wires take their coordinates from the rounded
+   placement.
+
+Metal4 pads between adjacent tracks
+   Via pads of 0.4 um on neighbouring 0.6 um tracks left 0.2 um of Metal4
+   against the 0.21 um rule. The pads under Metal5 drops are 0.38 um, which
+   still meets the minimum area of 0.144 um2.

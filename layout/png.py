@@ -4,7 +4,7 @@ import pya
 gds = globals().get("gds", "build/layout/jwl_core.gds")
 top = globals().get("cell", "jwl_core")
 out = globals().get("out", "doc/jwl_core_layout.png")
-width = int(globals().get("width", "900"))
+width = int(globals().get("width", "800"))
 
 view = pya.LayoutView()
 view.load_layout(gds, "sg13g2", False)
