@@ -80,7 +80,7 @@ def label(cell, layer, text, x, y):
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in made:
-        made[key] = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        made[key] = ly.create_cell(name, "SG13_dev", dict(params))
         if made[key] is None:
             raise RuntimeError(f"the kit has no PCell {name}")
     return made[key]
@@ -496,15 +496,6 @@ def core():
 
     def pins(net, names):
         return [pin(name, port) for name in names for port in CELLS[element[name]["model"]]["ports"] if net_of(name, port) == net]
-
-    def side_row(names, y, inward=True):
-        """Cells from the axis outwards on the I side and their mirror images on the Q side."""
-        x = -gap / 2
-        for name in names:
-            box = ly.cell(element[name]["model"]).dbbox()
-            put(name, x - box.right, y)
-            x -= box.width() + 1.5
-        return x
 
     # interpolators
     interpolators = [f"xp{n}" for n in range(8)]
