@@ -20,8 +20,10 @@ vtr0 btrim0 0 0
 vtest test 0 0
 
 * 50 ohm clock source, 40 ps edges, duty cycle of clkp set by duty
-vckp ckp 0 pulse(0 {vdd} 0 40p 40p {duty/freq-40p} {1/freq})
-vckn ckn 0 pulse({vdd} 0 0 40p 40p {duty/freq-40p} {1/freq})
+* The clock starts from mid-supply, so that the operating point holds every coupling
+* capacitor at its running charge and the run settles as a running clock would.
+vckp ckp 0 pwl(0 {vdd/2} 20p {vdd} {duty/freq-20p} {vdd} {duty/freq+20p} 0 {1/freq-20p} 0 {1/freq+20p} {vdd}) r=20p
+vckn ckn 0 pwl(0 {vdd/2} 20p 0 {duty/freq-20p} 0 {duty/freq+20p} {vdd} {1/freq-20p} {vdd} {1/freq+20p} 0) r=20p
 rckp ckp clkp 50
 rckn ckn clkn 50
 
