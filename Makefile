@@ -2,13 +2,21 @@ CONFIG := signoff/jewel.toml
 PDK_ROOT ?= /opt/pdk
 FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
+TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff rtl clean
+.PHONY: top test pytest signoff rtl tmode-constants clean
 
-# main job: the whole circuit at typical, sixteen phases and step errors
+# main job: the whole circuit once at typical, sixteen phases and step errors
+# signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
 top: rtl
-	signoff sim $(CONFIG) top --corner tt --at fin=$(FIN)
-	@grep -hE '^(phase|step)_[0-9]+_deg|^(phases_ok|step_err_deg|rms_err_deg|inl_deg|duty_dev_pct) ' $(TOP_RUN)/*/post.log
+	signoff sim $(CONFIG) top --corner tt --samples 0 --at fin=$(FIN) || true
+	@python3 tools/top_result.py $(TOP_RUN)
+
+# ring constants of the tmode bench, from its own run at typical; a missed row is no
+# failure here, because the run still uses the constants being replaced
+tmode-constants: rtl
+	signoff sim $(CONFIG) tmode --corner tt --at running=0 || true
+	python3 tools/tmode_constants.py $(TMODE_RUN) benches/tmode_constants.inc
 
 # tests: measurement code, then the whole sign-off
 test: rtl pytest signoff

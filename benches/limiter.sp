@@ -14,7 +14,7 @@ vtr2 btrim2 0 {vdd}
 vtr1 btrim1 0 0
 vtr0 btrim0 0 0
 vsel sel 0 0
-xbias iref btrim0 btrim1 btrim2 vbn vdd 0 jwl_rbias
+xbias iref btrim0 btrim1 btrim2 vbn vbn vdd 0 jwl_rbias
 
 * 50 ohm clock source, 40 ps edges
 vckp ckp 0 pulse(0 {vdd} 0 40p 40p {0.5/freq-40p} {1/freq})

@@ -1,5 +1,5 @@
 * jwl_rbias
-.subckt jwl_rbias IREF BTRIM0 BTRIM1 BTRIM2 VBN VDD VSS
+.subckt jwl_rbias IREF BTRIM0 BTRIM1 BTRIM2 VBN VBNR VDD VSS
 
 * reference string, unit load geometry so the ratio to the replica load holds at every corner
 * base 0.8 of five loads, then seven steps of 0.05 (four loads in parallel each)
@@ -62,9 +62,11 @@ xs2a SEL03 BTRIM2 REF VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xs2b SEL47 B2N REF VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica half-unit, devices identical to the unit's
+* The tail gate has its own port VBNR, tied to VBN one level up, so that the loop bench
+* can break the loop at a node that only a gate loads.
 xrl VDD RD VSS rppd w=1u l=5u b=0
 xmr RD VDD RT VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
-xmrt RT VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+xmrt RT VBNR VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 xcwr RD VSS cparasitic c=3f
 
 * symmetrical ota

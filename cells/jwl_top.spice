@@ -3,7 +3,7 @@
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14 OUT15
 + RCLK VDD VSS
 
-xbias IREF BTRIM0 BTRIM1 BTRIM2 VBN VDD VSS jwl_rbias
+xbias IREF BTRIM0 BTRIM1 BTRIM2 VBN VBN VDD VSS jwl_rbias
 
 * input ac coupled, so the clock's duty error brings no dc into the mux
 xin CLKP CLKN CKP CKN VCML VSS jwl_acin
