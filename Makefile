@@ -1,4 +1,5 @@
 CONFIG := signoff/jewel.toml
+CORE_CONFIG := signoff/jewel_core.toml
 PDK_ROOT ?= /opt/pdk
 FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
@@ -24,8 +25,9 @@ test: rtl pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 rtl: build/rtl/jwl_tm_counter.vvp
 
