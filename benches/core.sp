@@ -5,7 +5,7 @@ jwl core bench
 .include cells/jwl_c2c.spice
 .include sg13g2_stdcell.spice
 .param freq={fin}
-.param tstop={12n + 4/freq}
+.param tstop={20n + 4/freq}
 .tran 1p {tstop} 0 3p
 
 vdd vdd 0 {vdd}
@@ -14,7 +14,7 @@ vtr2 btrim2 0 {vdd}
 vtr1 btrim1 0 0
 vtr0 btrim0 0 0
 vtest test 0 0
-xbias iref btrim0 btrim1 btrim2 vbn vdd 0 jwl_rbias
+xbias iref btrim0 btrim1 btrim2 vbn vbn vdd 0 jwl_rbias
 
 * 50 ohm clock source, 40 ps edges, through the input coupling and the mux as in the top level
 * The clock starts from mid-supply, so that the operating point holds every coupling

@@ -5,7 +5,8 @@ jwl top bench
 .include cells/jwl_top.spice
 .param freq={fin}
 .param duty=0.5
-.param tstop={12n + 4/freq}
+* 20 ns to settle, because the coupling network rings for about 15 ns from the operating point
+.param tstop={20n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
@@ -77,6 +78,7 @@ clr rclk 0 20f
 + v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.xcore.bp) v(xdut.xcore.bn)
 + v(xdut.xcore.i4p) v(xdut.xcore.i4n) v(xdut.xcore.q4p) v(xdut.xcore.q4n)
 + v(xdut.xcore.itp) v(xdut.xcore.itn) v(xdut.xcore.qtp) v(xdut.xcore.qtn)
++ v(xdut.xcore.i3p) v(xdut.xcore.i3n) v(xdut.xcore.q3p) v(xdut.xcore.q3n)
 
 .control
 run
@@ -113,7 +115,14 @@ let duty_i = (ti - tif)/tper - floor((ti - tif)/tper)
 let duty_q = (tq - tqf)/tper - floor((tq - tqf)/tper)
 let iq_duty_err_deg = 360*max(abs(duty_i - 0.5), abs(duty_q - 0.5))
 let ait = sqrt(mean(vit*cos(w*time)*inside)^2 + mean(vit*sin(w*time)*inside)^2)
-let trunk_amp_mv = 2000*ait/share
+let aqt = sqrt(mean(vqt*cos(w*time)*inside)^2 + mean(vqt*sin(w*time)*inside)^2)
+let trunk_amp_mv = 2000*min(ait, aqt)/share
+let iq_ratio_trunk = max(ait/aqt, aqt/ait)
+let vi3 = v(xdut.xcore.i3p) - v(xdut.xcore.i3n)
+let vq3 = v(xdut.xcore.q3p) - v(xdut.xcore.q3n)
+let ai3 = sqrt(mean(vi3*cos(w*time)*inside)^2 + mean(vi3*sin(w*time)*inside)^2)
+let aq3 = sqrt(mean(vq3*cos(w*time)*inside)^2 + mean(vq3*sin(w*time)*inside)^2)
+let iq_ratio_third = max(ai3/aq3, aq3/ai3)
 
 let h3_dbc = -200
 let pi_amp_mv = 1e6
@@ -124,7 +133,7 @@ foreach k 0 1 2 3 4 5 6 7
   let h3_dbc = max(h3_dbc, 20*log10(a3/a1))
   let pi_amp_mv = min(pi_amp_mv, 2000*a1/share)
 end
-print b_over_a iq_ratio iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
+print b_over_a iq_ratio_third iq_ratio iq_ratio_trunk iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
 
 set wr_singlescale
 set wr_vecnames
