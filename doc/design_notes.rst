@@ -109,6 +109,46 @@ Pseudo-differential converter latched
    in the c2c bench never toggled. The inverter threshold does not track the input
    common mode. The structure was abandoned.
 
+Converter mirror stage slewed
+   The resistor-loaded preamplifier fed a symmetric current-mirror stage of 43 uA,
+   whose output node slewed: 425 to 710 ps of delay and 16 ps of delay sigma at tt.
+   Its private resistor and diode reference added 8 ps of sigma, and its ideal 300 mV
+   bench drive saturated the preamplifier at ss_cold, so the delay change read 0.06 ps
+   where samples stopped toggling. The bench now drives the converter from a pi24
+   interpolator fed by real driver units, and the cell was redesigned (next entries).
+
+Resistor-loaded converter stages were slow
+   Two PMOS pairs on 5 kohm loads, AC coupled and self-biased through an RC filter from
+   the second stage, took 600 ps at tt with 410 uA: the loads and the PMOS gates gave a
+   pole near 1 GHz. NMOS pairs on 3 kohm loads ahead of self-biased inverters took 390 to
+   450 ps. The self-biased inverter is a high-gain stage whose output pole lies below
+   1 GHz, so it alone delayed a 0.35 V sine by 160 to 220 ps.
+
+Self-biased inverters at ss_cold
+   AC-coupled inverters biased at their own trip point by a feedback resistor never
+   toggled at ss_cold. At 1.08 V and -40 C both devices sit near threshold at the trip
+   point, and a 1 um by 2 um inverter draws 1.8 uA there against 22 uA at tt. Inverter
+   stages now see only rail-to-rail or large, steep signals.
+
+Current-integrating output nodes
+   A replica-biased push-pull stage behind one CML stage, and a symmetric OTA behind two,
+   took 290 to 330 ps, and their delay grew by 16 to 31 ps between 1.0 and 0.7 of the
+   input. Their output nodes integrate a current that grows with the input slope, so the
+   crossing comes later for a smaller input. A gain stage ahead of the integrating node
+   reduced the change only to 20 ps, because at 1 GHz it cannot saturate the signal
+   on 100 uA.
+
+Offset cancelled by a duty-cycle loop
+   A mirror stage ahead of the inverters balances near the diode voltage, not at the
+   inverter threshold, and without correction the output stayed low. The output and its
+   complement are now averaged and fed back to the opposite input gates, so the loop
+   holds the duty near 50 % and cancels the offset of every stage inside it, including a
+   DC offset of the interpolator. With only resistors and capacitors in the loop its gain
+   is VDD/(pi a) for a gate amplitude a, about 4, so a residual duty error of 1 to 3 %
+   remains. The filter capacitance was cut until the loop settled within 10 ns, which
+   also lowered the tt delay from 258 to 227 ps, because the remaining 1 GHz ripple on
+   the gates leads the input.
+
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
