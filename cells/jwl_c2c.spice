@@ -20,7 +20,7 @@ xrup VDD GP VSS rppd w=0.5u l=92u b=0
 xrun VDD GN VSS rppd w=0.5u l=92u b=0
 
 * mirror stage
-* the tail resistor sets about 100 uA from the gate bias, with no reference of its own
+* the tail resistor sets about 140 uA at tt from the gate bias, with no reference of its own
 xrt TAIL VSS VSS rppd w=1u l=8u b=0
 xm1 X GP TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xm2 Y GN TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -136,7 +136,8 @@ Current-integrating output nodes
    input. Their output nodes integrate a current that grows with the input slope, so the
    crossing comes later for a smaller input. A gain stage ahead of the integrating node
    reduced the change only to 20 ps, because at 1 GHz it cannot saturate the signal
-   on 100 uA.
+   on 100 uA. The mirror stage kept in the converter has the same fault: its delay
+   changes by 19 to 34 ps over the corners against 1 ps (c2c bench).
 
 Offset cancelled by a duty-cycle loop
    A mirror stage ahead of the inverters balances near the diode voltage, not at the
@@ -144,10 +145,19 @@ Offset cancelled by a duty-cycle loop
    complement are now averaged and fed back to the opposite input gates, so the loop
    holds the duty near 50 % and cancels the offset of every stage inside it, including a
    DC offset of the interpolator. With only resistors and capacitors in the loop its gain
-   is VDD/(pi a) for a gate amplitude a, about 4, so a residual duty error of 1 to 3 %
-   remains. The filter capacitance was cut until the loop settled within 10 ns, which
-   also lowered the tt delay from 258 to 227 ps, because the remaining 1 GHz ripple on
-   the gates leads the input.
+   is about VDD/(pi a) for a gate amplitude a, near 4, so a duty error of 0.1 % (ff_cold)
+   to 2.5 % (ss_hot) remains. The filter capacitance was cut until the loop settled
+   within 10 ns. With an ideal sine drive this also lowered the tt delay from 258 to
+   227 ps, because the remaining 1 GHz ripple on the gates leads the input.
+
+Converter mismatch left by the passive loop
+   Over 20 mismatch samples the delay sigma was 3.35 ps at tt and 3.90 ps at ss_cold,
+   and the offset sigma 5.3 and 5.9 mV, against 1.5 ps and 1.6 mV (c2c bench). Most of
+   it is the offset of the mirror stage (4 um by 0.13 um pair, 2 um by 0.13 um mirror)
+   that the loop leaves, about a fifth at a loop gain near 4. The loop needs an
+   integrating amplifier so that its gain no longer rests on the input amplitude. The
+   same runs show an interpolator DC offset of 16.5 mV sigma at the pi24 output, which
+   the AC-coupled converter does not pass on.
 
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
