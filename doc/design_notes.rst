@@ -109,6 +109,56 @@ Pseudo-differential converter latched
    in the c2c bench never toggled. The inverter threshold does not track the input
    common mode. The structure was abandoned.
 
+Converter mirror stage slewed
+   The resistor-loaded preamplifier fed a symmetric current-mirror stage of 43 uA,
+   whose output node slewed: 425 to 710 ps of delay and 16 ps of delay sigma at tt.
+   Its private resistor and diode reference added 8 ps of sigma, and its ideal 300 mV
+   bench drive saturated the preamplifier at ss_cold, so the delay change read 0.06 ps
+   where samples stopped toggling. The bench now drives the converter from a pi24
+   interpolator fed by real driver units, and the cell was redesigned (next entries).
+
+Resistor-loaded converter stages were slow
+   Two PMOS pairs on 5 kohm loads, AC coupled and self-biased through an RC filter from
+   the second stage, took 600 ps at tt with 410 uA: the loads and the PMOS gates gave a
+   pole near 1 GHz. NMOS pairs on 3 kohm loads ahead of self-biased inverters took 390 to
+   450 ps. The self-biased inverter is a high-gain stage whose output pole lies below
+   1 GHz, so it alone delayed a 0.35 V sine by 160 to 220 ps.
+
+Self-biased inverters at ss_cold
+   AC-coupled inverters biased at their own trip point by a feedback resistor never
+   toggled at ss_cold. At 1.08 V and -40 C both devices sit near threshold at the trip
+   point, and a 1 um by 2 um inverter draws 1.8 uA there against 22 uA at tt. Inverter
+   stages now see only rail-to-rail or large, steep signals.
+
+Current-integrating output nodes
+   A replica-biased push-pull stage behind one CML stage, and a symmetric OTA behind two,
+   took 290 to 330 ps, and their delay grew by 16 to 31 ps between 1.0 and 0.7 of the
+   input. Their output nodes integrate a current that grows with the input slope, so the
+   crossing comes later for a smaller input. A gain stage ahead of the integrating node
+   reduced the change only to 20 ps, because at 1 GHz it cannot saturate the signal
+   on 100 uA. The mirror stage kept in the converter has the same fault: its delay
+   changes by 19 to 34 ps over the corners against 1 ps (c2c bench).
+
+Offset cancelled by a duty-cycle loop
+   A mirror stage ahead of the inverters balances near the diode voltage, not at the
+   inverter threshold, and without correction the output stayed low. The output and its
+   complement are now averaged and fed back to the opposite input gates, so the loop
+   holds the duty near 50 % and cancels the offset of every stage inside it, including a
+   DC offset of the interpolator. With only resistors and capacitors in the loop its gain
+   is about VDD/(pi a) for a gate amplitude a, near 4, so a duty error of 0.1 % (ff_cold)
+   to 2.5 % (ss_hot) remains. The filter capacitance was cut until the loop settled
+   within 10 ns. With an ideal sine drive this also lowered the tt delay from 258 to
+   227 ps, because the remaining 1 GHz ripple on the gates leads the input.
+
+Converter mismatch left by the passive loop
+   Over 20 mismatch samples the delay sigma was 3.35 ps at tt and 3.90 ps at ss_cold,
+   and the offset sigma 5.3 and 5.9 mV, against 1.5 ps and 1.6 mV (c2c bench). Most of
+   it is the offset of the mirror stage (4 um by 0.13 um pair, 2 um by 0.13 um mirror)
+   that the loop leaves, about a fifth at a loop gain near 4. The loop needs an
+   integrating amplifier so that its gain no longer rests on the input amplitude. The
+   same runs show an interpolator DC offset of 16.5 mV sigma at the pi24 output, which
+   the AC-coupled converter does not pass on.
+
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
