@@ -76,9 +76,9 @@ clr rclk 0 20f
 + v(xdut.p0p) v(xdut.p0n) v(xdut.p1p) v(xdut.p1n) v(xdut.p2p) v(xdut.p2n) v(xdut.p3p) v(xdut.p3n)
 + v(xdut.p4p) v(xdut.p4n) v(xdut.p5p) v(xdut.p5n) v(xdut.p6p) v(xdut.p6n) v(xdut.p7p) v(xdut.p7n)
 + v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.xcore.bp) v(xdut.xcore.bn)
-+ v(xdut.xcore.i4p) v(xdut.xcore.i4n) v(xdut.xcore.q4p) v(xdut.xcore.q4n)
++ v(xdut.xcore.i5p) v(xdut.xcore.i5n) v(xdut.xcore.q5p) v(xdut.xcore.q5n)
 + v(xdut.xcore.itp) v(xdut.xcore.itn) v(xdut.xcore.qtp) v(xdut.xcore.qtn)
-+ v(xdut.xcore.i3p) v(xdut.xcore.i3n) v(xdut.xcore.q3p) v(xdut.xcore.q3n)
++ v(xdut.xcore.i4p) v(xdut.xcore.i4n) v(xdut.xcore.q4p) v(xdut.xcore.q4n)
 
 .control
 run
@@ -94,8 +94,8 @@ let inside = time ge tfrom
 let share = mean(inside)
 let va = v(xdut.xcore.ap) - v(xdut.xcore.an)
 let vb = v(xdut.xcore.bp) - v(xdut.xcore.bn)
-let vi = v(xdut.xcore.i4p) - v(xdut.xcore.i4n)
-let vq = v(xdut.xcore.q4p) - v(xdut.xcore.q4n)
+let vi = v(xdut.xcore.i5p) - v(xdut.xcore.i5n)
+let vq = v(xdut.xcore.q5p) - v(xdut.xcore.q5n)
 let aa = sqrt(mean(va*cos(w*time)*inside)^2 + mean(va*sin(w*time)*inside)^2)
 let ab = sqrt(mean(vb*cos(w*time)*inside)^2 + mean(vb*sin(w*time)*inside)^2)
 let ai = sqrt(mean(vi*cos(w*time)*inside)^2 + mean(vi*sin(w*time)*inside)^2)
@@ -118,11 +118,11 @@ let ait = sqrt(mean(vit*cos(w*time)*inside)^2 + mean(vit*sin(w*time)*inside)^2)
 let aqt = sqrt(mean(vqt*cos(w*time)*inside)^2 + mean(vqt*sin(w*time)*inside)^2)
 let trunk_amp_mv = 2000*min(ait, aqt)/share
 let iq_ratio_trunk = max(ait/aqt, aqt/ait)
-let vi3 = v(xdut.xcore.i3p) - v(xdut.xcore.i3n)
-let vq3 = v(xdut.xcore.q3p) - v(xdut.xcore.q3n)
+let vi3 = v(xdut.xcore.i4p) - v(xdut.xcore.i4n)
+let vq3 = v(xdut.xcore.q4p) - v(xdut.xcore.q4n)
 let ai3 = sqrt(mean(vi3*cos(w*time)*inside)^2 + mean(vi3*sin(w*time)*inside)^2)
 let aq3 = sqrt(mean(vq3*cos(w*time)*inside)^2 + mean(vq3*sin(w*time)*inside)^2)
-let iq_ratio_third = max(ai3/aq3, aq3/ai3)
+let iq_ratio_fourth = max(ai3/aq3, aq3/ai3)
 
 let h3_dbc = -200
 let pi_amp_mv = 1e6
@@ -133,7 +133,7 @@ foreach k 0 1 2 3 4 5 6 7
   let h3_dbc = max(h3_dbc, 20*log10(a3/a1))
   let pi_amp_mv = min(pi_amp_mv, 2000*a1/share)
 end
-print b_over_a iq_ratio_third iq_ratio iq_ratio_trunk iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
+print b_over_a iq_ratio_fourth iq_ratio iq_ratio_trunk iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
 
 set wr_singlescale
 set wr_vecnames

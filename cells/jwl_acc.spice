@@ -5,9 +5,10 @@
 xcp INP OUTP cap_cmim w=14.1u l=14.1u
 xcn INN OUTN cap_cmim w=14.1u l=14.1u
 
-* 6.5 kohm to the bias, so the high-pass corner sits near 80 MHz
-xrp OUTP VCM VSS rppd w=0.5u l=12.5u b=0
-xrn OUTN VCM VSS rppd w=0.5u l=12.5u b=0
+* 10 kohm to the bias: corner near 55 MHz, and little of the signal lost to the bias,
+* which at 6.5 kohm cost the limiters enough gain to leave 6 % of I/Q ratio at ff_cold
+xrp OUTP VCM VSS rppd w=0.5u l=19u b=0
+xrn OUTN VCM VSS rppd w=0.5u l=19u b=0
 
 * wiring, estimated
 xcwp OUTP VSS cparasitic c=3f

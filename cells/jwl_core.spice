@@ -15,9 +15,9 @@ xqq BP BN AN AP QP QN VBN VDD VSS jwl_qs
 xfi0 IP IN I0P I0N VSS jwl_lpf
 xfq0 QP QN Q0P Q0N VSS jwl_lpf
 
-* limiters, four for the 1.73:1 ratio of a 120 deg line at ss_hot; every one is ac
-* coupled, so neither the input's duty error nor a stage's offset is amplified down the path.
-* The last is two units, because one cannot drive the drivers' gates at 1 GHz.
+* limiters, five, because the coupling between stages costs each about a fifth of its
+* gain; every one is ac coupled, so neither the input's duty error nor a stage's offset
+* is amplified down the path
 xci1 I0P I0N I0AP I0AN VCML VSS jwl_acc
 xli1 I0AP I0AN I1P I1N VBN VDD VSS jwl_cml_unit
 xci2 I1P I1N I1AP I1AN VCML VSS jwl_acc
@@ -26,7 +26,8 @@ xci3 I2P I2N I2AP I2AN VCML VSS jwl_acc
 xli3 I2AP I2AN I3P I3N VBN VDD VSS jwl_cml_unit
 xci4 I3P I3N I3AP I3AN VCML VSS jwl_acc
 xli4 I3AP I3AN I4P I4N VBN VDD VSS jwl_cml_unit
-xli5 I3AP I3AN I4P I4N VBN VDD VSS jwl_cml_unit
+xci5 I4P I4N I4AP I4AN VCML VSS jwl_acc
+xli5 I4AP I4AN I5P I5N VBN VDD VSS jwl_cml_unit
 xcq1 Q0P Q0N Q0AP Q0AN VCML VSS jwl_acc
 xlq1 Q0AP Q0AN Q1P Q1N VBN VDD VSS jwl_cml_unit
 xcq2 Q1P Q1N Q1AP Q1AN VCML VSS jwl_acc
@@ -35,21 +36,22 @@ xcq3 Q2P Q2N Q2AP Q2AN VCML VSS jwl_acc
 xlq3 Q2AP Q2AN Q3P Q3N VBN VDD VSS jwl_cml_unit
 xcq4 Q3P Q3N Q3AP Q3AN VCML VSS jwl_acc
 xlq4 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
-xlq5 Q3AP Q3AN Q4P Q4N VBN VDD VSS jwl_cml_unit
+xcq5 Q4P Q4N Q4AP Q4AN VCML VSS jwl_acc
+xlq5 Q4AP Q4AN Q5P Q5N VBN VDD VSS jwl_cml_unit
 
 * drivers, five units each, behind a low-pass and a coupling capacitor
-xdi I4P I4N I5P I5N VCML VSS jwl_accd
-xdi1 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi2 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi3 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi4 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdi5 I5P I5N IDP IDN VBN VDD VSS jwl_cml_unit
-xdq Q4P Q4N Q5P Q5N VCML VSS jwl_accd
-xdq1 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq2 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq3 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq4 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
-xdq5 Q5P Q5N QDP QDN VBN VDD VSS jwl_cml_unit
+xdi I5P I5N IGP IGN VCML VSS jwl_accd
+xdi1 IGP IGN IDP IDN VBN VDD VSS jwl_cml_unit
+xdi2 IGP IGN IDP IDN VBN VDD VSS jwl_cml_unit
+xdi3 IGP IGN IDP IDN VBN VDD VSS jwl_cml_unit
+xdi4 IGP IGN IDP IDN VBN VDD VSS jwl_cml_unit
+xdi5 IGP IGN IDP IDN VBN VDD VSS jwl_cml_unit
+xdq Q5P Q5N QGP QGN VCML VSS jwl_accd
+xdq1 QGP QGN QDP QDN VBN VDD VSS jwl_cml_unit
+xdq2 QGP QGN QDP QDN VBN VDD VSS jwl_cml_unit
+xdq3 QGP QGN QDP QDN VBN VDD VSS jwl_cml_unit
+xdq4 QGP QGN QDP QDN VBN VDD VSS jwl_cml_unit
+xdq5 QGP QGN QDP QDN VBN VDD VSS jwl_cml_unit
 
 * trunks i' and q', ac coupled onto VCMT
 xfi IDP IDN ITP ITN VCMT VSS jwl_lpfd

@@ -516,9 +516,9 @@ def core():
     # drivers
     y3 = top2 + space
     drivers = {"i": ["xdi"] + [f"xdi{n}" for n in range(1, 6)], "q": ["xdq"] + [f"xdq{n}" for n in range(1, 6)]}
-    limiters = {"i": ["xli4", "xli5", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
-                "q": ["xlq4", "xlq5", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
-    last = {"i": ["xli4", "xli5"], "q": ["xlq4", "xlq5"]}
+    limiters = {"i": ["xli5", "xci5", "xli4", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
+                "q": ["xlq5", "xcq5", "xlq4", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
+    last = {"i": ["xli5"], "q": ["xlq5"]}
 
     def height(names):
         return max(ly.cell(element[name]["model"]).dbbox().height() for name in names)
