@@ -114,6 +114,62 @@ Unbalanced interpolator bench
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
    now give A and B 89 positions each.
 
+Ideal sources in the interpolator bench
+   The pi bench drove the interpolators with 0.2 V sines through 270 ohm, with
+   six cells on the inputs. It read the 22:9 cell at 21.1 deg, while in the top bench
+   at tt the 22:9 cell's output is 23.8 deg behind the 24:0 cell's. The bench now feeds all eight cells from
+   the core's own path (last limiters, coupling cell, five driver units, trunk
+   coupling and the 20 fF trunk estimates), with two converters and two flip-flops
+   on every output, and takes the stage delay from the 24:0 cell. The 22:9 cell then
+   reads 24.1 deg and the 17:17 cell 47.2 deg at tt. The trunks carry a third
+   harmonic of -27 dBc, so the weighted sums of the two cells' inputs already cross
+   25.5 and 49.7 deg behind I'. The cells then pull back by 1.3 and 2.5 deg, because
+   the 24:0 cell lags its input by more than they do, and a cell's delay through its
+   output pole depends on the waveform it passes.
+
+Hard drive at the last limiter
+   A 0.3 V differential trapezoid with 100 ps edges straight into the last limiter
+   gave trunks of 128 mV and -22.4 dBc of third harmonic, against 114.7 mV and
+   -26.7 dBc in the top bench, and the 22:9 cell read 25.8 deg. In the core the
+   limiters do not switch fully at 1 GHz: the last limiter's input is 250 mV of
+   fundamental with -19.3 dBc of third harmonic and 140 ps of 20-80 % rise. The bench
+   now drives a third limiter unit and its coupling cell with a 0.22 V trapezoid with
+   250 ps edges, which reproduces that input within 0.3 mV and 0.1 dB, and the trunks
+   within 0.4 mV and 0.5 dB.
+
+Interpolator bench did not settle
+   The drive first started at the edge of a half period. Through the coupling cells
+   that left a differential step of 12 mV on the trunks, which decayed with about
+   2.5 ns, and the 22:9 cell moved by 2.7 deg over 10 ns (0.48 deg between the last two
+   periods at 9 ns). The drive now starts in the middle of a half period, where the
+   coupling capacitors already hold their mean running charge, and the phases move by
+   under 0.05 deg a period after 6 ns. Under mismatch the units' offsets still settle
+   through the coupling cells, and after 6 ns one of 20 samples moved by 0.19 deg a
+   period, so the bench settles for 8 ns. It prints no phase if they move by more
+   than 0.2 deg.
+
+Interpolator phase spread
+   Over 20 mismatch samples at tt, each cell's phase behind the weighted sum of its
+   own inputs spreads by 1.66 to 2.24 deg (4.6 to 6.2 ps), against 0.5 deg for pairs,
+   loads and tails. The trunks carry 114 mV, a slope of 0.72 mV/ps at the crossing,
+   where the plan asked for 0.35 V. A pair of 0.6 um by 0.26 um fingers has about
+   3 mV of offset sigma, and the load resistors add about 1.7 mV referred to the
+   input, so the spread follows from the trunk amplitude. It is not fixed. Meeting
+   0.5 deg needs the offset over the slope cut by about four, for example the planned
+   three times the trunk swing with about twice the pair and load area.
+
+Interpolator tail headroom
+   The tail margin is the least VDS - VDSAT over the last period of every tail and
+   current sink in the eight cells, with VDSAT the PSP model's vdss saved in the
+   transient. For the pi24 tail at tt, vdss is 0.295 V where VGS - VTH is 0.344 V and
+   gds/gm has fallen to 0.1, so vdss marks the knee of the output curve. The tails
+   sit 0.50 V above ground at tt, and their source nodes move by only 6 mV over a
+   period at the trunk amplitude, so the crossing barely matters. The margin is
+   least at ss_hot, not at ss_cold: -5.7 mV with code 100 and -57 mV with code 111,
+   against 47 mV and -1 mV at ss_cold. At ss_hot a tail position carries 25 uA at
+   0.36 V, where vdss is 0.37 V. It is not fixed. Twice the tail width at the same
+   current would bring vdss near 0.26 V.
+
 Replica bias and mux
 --------------------
 
