@@ -34,11 +34,9 @@ vsqn lqn vcml pwl(0 0 10p {-swing} {0.25/freq-edge/2} {-swing} {0.25/freq+edge/2
 xli3 lip lin i3p i3n vbn vdd 0 jwl_cml_unit
 xci4 i3p i3n i3ap i3an vcml 0 jwl_acc
 xli4 i3ap i3an i4p i4n vbn vdd 0 jwl_cml_unit
-xli5 i3ap i3an i4p i4n vbn vdd 0 jwl_cml_unit
 xlq3 lqp lqn q3p q3n vbn vdd 0 jwl_cml_unit
 xcq4 q3p q3n q3ap q3an vcml 0 jwl_acc
 xlq4 q3ap q3an q4p q4n vbn vdd 0 jwl_cml_unit
-xlq5 q3ap q3an q4p q4n vbn vdd 0 jwl_cml_unit
 
 xdi i4p i4n i5p i5n vcml 0 jwl_accd
 xdi1 i5p i5n idp idn vbn vdd 0 jwl_cml_unit
