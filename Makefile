@@ -10,7 +10,7 @@ TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
 top: rtl
-	signoff sim $(CONFIG) top --corner tt --samples 0 --at fin=$(FIN) || true
+	signoff sim $(CONFIG) top --corner tt --samples 0 --at fin=$(FIN) --at duty=0.5 || true
 	@python3 tools/top_result.py $(TOP_RUN)
 
 # ring constants of the tmode bench, from its own run at typical; a missed row is no

@@ -220,6 +220,62 @@ Interpolator tail headroom
    0.36 V, where vdss is 0.37 V. It is not fixed. Twice the tail width at the same
    current would bring vdss near 0.26 V.
 
+I and Q paths
+-------------
+
+The entries below came with the ac-coupled paths (review FC11 and FC12). Figures are from
+`signoff sim signoff/jewel.toml top` at the corner named, schematic.
+
+Offsets added up along the paths
+   In the first cut the duty error of I' and Q' under mismatch had a sigma of 10.5 to
+   13 deg, because the quadrature stage, four limiters and five drivers were dc coupled
+   and each amplified the offsets before it. A duty error of the input clock took the same
+   path. Every limiter and the drivers are now ac coupled onto a divided common mode
+   (jwl_acc, jwl_accd, jwl_vcm), the trunks are coupled onto 0.95 VDD (jwl_lpfd) and the
+   input clock is coupled onto VCML (jwl_acin). Over 13 mismatch samples at tt the duty
+   error of I' and Q' fell to about 1.5 deg.
+
+Drivers starved through a small coupling capacitor
+   With one limiter driving the five driver units through 300 fF and two low-pass
+   sections behind the drivers, the trunks carried 78 mV at tt and the typical run had
+   11 outputs in their slot. One unit cannot drive the drivers' gates through that
+   divider, and the sections lost the rest. The driver coupling became 1 pF.
+
+Third harmonic behind limiting drivers
+   With the drivers driven square and one section on the trunks, the trunks carried
+   191 mV, but the third harmonic at the interpolator outputs was -19.8 dBc and the
+   maximum step at the interpolator outputs 8.0 deg (RMS 2.15 deg at the outputs). A
+   weighted interpolator at angle theta turns a harmonic h into a crossing shift of about
+   h sin(4 theta + alpha). The three-section low-pass was moved ahead of the drivers, as
+   in the first cut, and the trunks are coupled straight from the drivers: -26.2 dBc at tt.
+
+Coupling network settling
+   With the low-pass ahead of the drivers the phases still moved 0.2 to 0.37 deg a
+   period after 12 ns, and OUT8 rang with a period near 16 ns from the operating point.
+   Six high-pass corners of 30 to 80 MHz in cascade settle far more slowly than one time
+   constant. The top and core benches start the clock from mid-supply, so the operating
+   point holds every coupling capacitor at its running charge, and settle for 20 ns. The
+   start-up bench covers the settling from a supply ramp.
+
+I/Q ratio behind ac-coupled limiters
+   The I/Q ratio after four limiters was 1.066 at ff_cold and 0.9 GHz and 1.040 at tt,
+   where the dc-coupled chain of the first cut gave 1.009 at worst. A short chain deck at
+   ff_cold showed why: each coupling cell with 6.5 kohm to the bias loses about a fifth of
+   the signal, so the stages never switch fully. 600 fF coupling capacitors made it worse
+   (1.105), because they load the stage before, and six half-current limiters gave 1.046.
+   Five unit limiters with 10 kohm to the bias give 1.015 at ff_cold and 1.007 at tt.
+
+Stronger limiting turns the crossings
+   With 20 kohm to the bias the ratio fell to 1.005, but the I-Q separation at ff_cold and
+   0.9 GHz grew from 94.7 to 96.1 deg and the RMS step error reached 2.02 deg. Limiting
+   that is set by bandwidth delays the larger of I and Q less than the smaller. 10 kohm
+   is the compromise kept (95.8 deg, 1.87 deg RMS).
+
+Six poles ahead of the limiters, again
+   Two low-pass sections ahead of the limiters brought the separation at 0.9 GHz to 88.7
+   to 91.7 deg, but at ss_hot and 1.1 GHz the limiters were starved again (separation
+   83.8 deg, duty error of I' 15 deg) and no run settled. One section was kept.
+
 Replica bias and mux
 --------------------
 
