@@ -1,7 +1,7 @@
 jwl c2c bench
 .include sg13g2_stdcell.spice
 .param freq={fin}
-.param drive=0.09 scale=1
+.param drive=0.15 scale=1
 .param tstop={12n + 3/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
@@ -18,10 +18,9 @@ vtr2 btrim2 0 {vdd}
 vtr1 btrim1 0 0
 vtr0 btrim0 0 0
 xbias iref btrim0 btrim1 btrim2 vbn vbn vdd 0 jwl_rbias
-xvcm vcmt vcml vdd 0 jwl_vcm
 
-* i and q at the limiter common mode, q lagging by 90 deg, from 500 ohm; drive is the
-* differential peak at full input, set for the trunk amplitude of the core at tt
+* i and q at the limiter common mode, q lagging by 90 deg, from 500 ohm;
+* drive is the differential peak at full input
 vip sip 0 sin({vdd-0.17} {scale*drive/2} {freq} 0 0 0)
 vin sin 0 sin({vdd-0.17} {scale*drive/2} {freq} 0 0 180)
 vqp sqp 0 sin({vdd-0.17} {scale*drive/2} {freq} 0 0 -90)
@@ -42,24 +41,20 @@ xdq2 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq3 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq4 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq5 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
-
-* trunks, ac coupled onto VCMT as in the core
-xfi idp idn itp itn vcmt 0 jwl_lpfd
-xfq qdp qdn qtp qtn vcmt 0 jwl_lpfd
-xcwip itp 0 cparasitic c=20f
-xcwin itn 0 cparasitic c=20f
-xcwqp qtp 0 cparasitic c=20f
-xcwqn qtn 0 cparasitic c=20f
+xcwip idp 0 cparasitic c=20f
+xcwin idn 0 cparasitic c=20f
+xcwqp qdp 0 cparasitic c=20f
+xcwqn qdn 0 cparasitic c=20f
 
 * all eight interpolators load i' and q' as in the core; p0 feeds the converters
-xp0 itp itn qtp qtn p0p p0n vbn vdd 0 jwl_pi24
-xp1 itp itn qtp qtn p1p p1n vbn vdd 0 jwl_pi22
-xp2 itp itn qtp qtn p2p p2n vbn vdd 0 jwl_pi17
-xp3 qtp qtn itp itn p3p p3n vbn vdd 0 jwl_pi22
-xp4 qtp qtn itp itn p4p p4n vbn vdd 0 jwl_pi24
-xp5 qtp qtn itn itp p5p p5n vbn vdd 0 jwl_pi22
-xp6 qtp qtn itn itp p6p p6n vbn vdd 0 jwl_pi17
-xp7 itn itp qtp qtn p7p p7n vbn vdd 0 jwl_pi22
+xp0 idp idn qdp qdn p0p p0n vbn vdd 0 jwl_pi24
+xp1 idp idn qdp qdn p1p p1n vbn vdd 0 jwl_pi22
+xp2 idp idn qdp qdn p2p p2n vbn vdd 0 jwl_pi17
+xp3 qdp qdn idp idn p3p p3n vbn vdd 0 jwl_pi22
+xp4 qdp qdn idp idn p4p p4n vbn vdd 0 jwl_pi24
+xp5 qdp qdn idn idp p5p p5n vbn vdd 0 jwl_pi22
+xp6 qdp qdn idn idp p6p p6n vbn vdd 0 jwl_pi17
+xp7 idn idp qdp qdn p7p p7n vbn vdd 0 jwl_pi22
 xcw0p p0p 0 cparasitic c=6f
 xcw0n p0n 0 cparasitic c=6f
 

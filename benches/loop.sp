@@ -26,10 +26,9 @@ vckp ckp 0 {vdd}
 vckn ckn 0 0
 rckp ckp clkp 50
 rckn ckn clkn 50
-xin clkp clkn ckap ckan vcml 0 jwl_acin
-xmux ckap ckan dn dp test lp ln vbn vdd 0 jwl_tmux
+xmux clkp clkn dn dp test lp ln vbn vdd 0 jwl_tmux
 xcore lp ln dp dn p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n
-+ vcml vbn vdd 0 jwl_core
++ vbn vdd 0 jwl_core
 xo0 p0p p0n out0 vdd 0 jwl_c2c
 xo1 p1p p1n out1 vdd 0 jwl_c2c
 xo2 p2p p2n out2 vdd 0 jwl_c2c

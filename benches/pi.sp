@@ -1,14 +1,12 @@
 jwl pi bench
 .param freq={fin}
-.param cm={0.95*vdd} amp=0.12 rsrc=270
+.param cm={vdd-0.17} amp=0.2 rsrc=270
 
 vdd vdd 0 {vdd}
 ibias vdd vbn 250u
 xmb vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
-* quadrature drive at the trunks' bias and amplitude, a leading b by 90 deg; rsrc is the
-* output resistance of the driver units. Clean sines isolate the weights from the harmonic,
-* which the top bench and the pidrive bench see.
+* quadrature drive, a leading b by 90 deg; rsrc is the output resistance of the driver units
 vap sap 0 sin({cm} {amp/2} {freq} 0 0 0)
 van san 0 sin({cm} {amp/2} {freq} 0 0 180)
 vbp sbp 0 sin({cm} {amp/2} {freq} 0 0 -90)

@@ -4,9 +4,8 @@ jwl test-mode bench
 .param freq=1e9
 .param tstop=235n
 
-* ring constants from the tt run of this bench, held for every corner
-.param tfixed=55.6p
-.param ratio=0.982
+* ring constants from the tt run of this bench (make tmode-constants), held for every corner
+.include tmode_constants.inc
 .csparam tfixed={tfixed}
 .csparam ratio={ratio}
 .csparam running={running}
@@ -17,7 +16,7 @@ iref iref 0 50u
 vtr2 btrim2 0 {vdd}
 vtr1 btrim1 0 0
 vtr0 btrim0 0 0
-xbias iref btrim0 btrim1 btrim2 vbn vdd 0 jwl_rbias
+xbias iref btrim0 btrim1 btrim2 vbn vbn vdd 0 jwl_rbias
 
 * sequence: 1 ghz lead-in, test rises at 8 ns with the clock running, the
 * clock stops at 10 ns (or runs on), the tester clock opens the window at 20 ns

@@ -5,8 +5,7 @@ jwl top bench
 .include cells/jwl_top.spice
 .param freq={fin}
 .param duty=0.5
-* 20 ns to settle, because the coupling network rings for about 15 ns from the operating point
-.param tstop={20n + 4/freq}
+.param tstop={12n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
@@ -21,10 +20,8 @@ vtr0 btrim0 0 0
 vtest test 0 0
 
 * 50 ohm clock source, 40 ps edges, duty cycle of clkp set by duty
-* The clock starts from mid-supply, so that the operating point holds every coupling
-* capacitor at its running charge and the run settles as a running clock would.
-vckp ckp 0 pwl(0 {vdd/2} 20p {vdd} {duty/freq-20p} {vdd} {duty/freq+20p} 0 {1/freq-20p} 0 {1/freq+20p} {vdd}) r=20p
-vckn ckn 0 pwl(0 {vdd/2} 20p 0 {duty/freq-20p} 0 {duty/freq+20p} {vdd} {1/freq-20p} {vdd} {1/freq+20p} 0) r=20p
+vckp ckp 0 pulse(0 {vdd} 0 40p 40p {duty/freq-40p} {1/freq})
+vckn ckn 0 pulse({vdd} 0 0 40p 40p {duty/freq-40p} {1/freq})
 rckp ckp clkp 50
 rckn ckn clkn 50
 
@@ -77,8 +74,7 @@ clr rclk 0 20f
 + v(xdut.p4p) v(xdut.p4n) v(xdut.p5p) v(xdut.p5n) v(xdut.p6p) v(xdut.p6n) v(xdut.p7p) v(xdut.p7n)
 + v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.xcore.bp) v(xdut.xcore.bn)
 + v(xdut.xcore.i5p) v(xdut.xcore.i5n) v(xdut.xcore.q5p) v(xdut.xcore.q5n)
-+ v(xdut.xcore.itp) v(xdut.xcore.itn) v(xdut.xcore.qtp) v(xdut.xcore.qtn)
-+ v(xdut.xcore.i4p) v(xdut.xcore.i4n) v(xdut.xcore.q4p) v(xdut.xcore.q4n)
++ v(xdut.xcore.idp) v(xdut.xcore.idn) v(xdut.xcore.qdp) v(xdut.xcore.qdn)
 
 .control
 run
@@ -103,9 +99,9 @@ let aq = sqrt(mean(vq*cos(w*time)*inside)^2 + mean(vq*sin(w*time)*inside)^2)
 let b_over_a = ab/aa
 let iq_ratio = max(ai/aq, aq/ai)
 
-* i' and q' at the trunks, where the interpolators see them
-let vit = v(xdut.xcore.itp) - v(xdut.xcore.itn)
-let vqt = v(xdut.xcore.qtp) - v(xdut.xcore.qtn)
+* i' and q' at the driver outputs, where the interpolators see them
+let vit = v(xdut.xcore.idp) - v(xdut.xcore.idn)
+let vqt = v(xdut.xcore.qdp) - v(xdut.xcore.qdn)
 meas tran ti when vit=0 rise=last
 meas tran tq when vqt=0 rise=last
 meas tran tif when vit=0 fall=last
@@ -118,11 +114,6 @@ let ait = sqrt(mean(vit*cos(w*time)*inside)^2 + mean(vit*sin(w*time)*inside)^2)
 let aqt = sqrt(mean(vqt*cos(w*time)*inside)^2 + mean(vqt*sin(w*time)*inside)^2)
 let trunk_amp_mv = 2000*min(ait, aqt)/share
 let iq_ratio_trunk = max(ait/aqt, aqt/ait)
-let vi3 = v(xdut.xcore.i4p) - v(xdut.xcore.i4n)
-let vq3 = v(xdut.xcore.q4p) - v(xdut.xcore.q4n)
-let ai3 = sqrt(mean(vi3*cos(w*time)*inside)^2 + mean(vi3*sin(w*time)*inside)^2)
-let aq3 = sqrt(mean(vq3*cos(w*time)*inside)^2 + mean(vq3*sin(w*time)*inside)^2)
-let iq_ratio_fourth = max(ai3/aq3, aq3/ai3)
 
 let h3_dbc = -200
 let pi_amp_mv = 1e6
@@ -133,7 +124,7 @@ foreach k 0 1 2 3 4 5 6 7
   let h3_dbc = max(h3_dbc, 20*log10(a3/a1))
   let pi_amp_mv = min(pi_amp_mv, 2000*a1/share)
 end
-print b_over_a iq_ratio_fourth iq_ratio iq_ratio_trunk iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
+print b_over_a iq_ratio iq_ratio_trunk iq_sep_deg iq_duty_err_deg trunk_amp_mv h3_dbc pi_amp_mv
 
 set wr_singlescale
 set wr_vecnames

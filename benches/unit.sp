@@ -16,16 +16,15 @@ vckp ckp 0 {vdd}
 vckn ckn 0 0
 rckp ckp clkp 50
 rckn ckn clkn 50
-xin clkp clkn cap can vcml 0 jwl_acin
 xcm vdd vdd cmp cmn vbn vdd 0 jwl_cml_unit
 vin rp cmn dc 0 ac 0.5
 vinn rn cmn dc 0 ac -0.5
-xmux cap can rn rp sel lp ln vbn vdd 0 jwl_tmux
+xmux clkp clkn rn rp sel lp ln vbn vdd 0 jwl_tmux
 xcore lp ln dp dn p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n
-+ vcml vbn vdd 0 jwl_core
++ vbn vdd 0 jwl_core
 
 * the loop's far end sees a mux input and the rclk converter, as in the ring
-xmuxl cap can dn dp sel mlp mln vbn vdd 0 jwl_tmux
+xmuxl clkp clkn dn dp sel mlp mln vbn vdd 0 jwl_tmux
 xrc dp dn rclk vdd 0 jwl_c2c
 crc rclk 0 20f
 

@@ -11,13 +11,12 @@ xu3 T2P T2N T3P T3N VBN VDD VSS jwl_cml_unit
 xu4 T3P T3N BP BN VBN VDD VSS jwl_cml_unit
 xd1 BP BN DP DN VBN VDD VSS jwl_cml_unit
 
-* d0 and t1 to t3 carry the quadrature stage's input pairs with their tails off.
-* Only d0 and t3 must match, because they drive buf and u4; a load without current
-* keeps the dummies out of triode at ss_cold and saves 3 mA.
-xl0 D0P D0N D0N D0P L0P L0N VSS VDD VSS jwl_qs
-xl1 T1P T1N T1N T1P L1P L1N VSS VDD VSS jwl_qs
-xl2 T2P T2N T2N T2P L2P L2N VSS VDD VSS jwl_qs
-xl3 T3P T3N T3N T3P L3P L3N VSS VDD VSS jwl_qs
+* d0, t1 to t3 carry the same interpolator-input load as a and b: two
+* 17-finger pairs, biased so that their miller capacitance matches the active ones
+xl0 D0P D0N D0P D0N L0P L0N VBN VDD VSS jwl_pi17
+xl1 T1P T1N T1P T1N L1P L1N VBN VDD VSS jwl_pi17
+xl2 T2P T2N T2P T2N L2P L2N VBN VDD VSS jwl_pi17
+xl3 T3P T3N T3P T3N L3P L3N VBN VDD VSS jwl_pi17
 
 * tap wiring, estimated for a 12 um unit pitch
 xcw0p D0P VSS cparasitic c=4f

@@ -5,14 +5,11 @@
 
 xbias IREF BTRIM0 BTRIM1 BTRIM2 VBN VBN VDD VSS jwl_rbias
 
-* input ac coupled, so the clock's duty error brings no dc into the mux
-xin CLKP CLKN CKP CKN VCML VSS jwl_acin
-
 * d1 enters crossed, so the test ring has one inversion
-xmux CKP CKN DN DP TEST LP LN VBN VDD VSS jwl_tmux
+xmux CLKP CLKN DN DP TEST LP LN VBN VDD VSS jwl_tmux
 
 xcore LP LN DP DN
-+ P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N VCML VBN VDD VSS jwl_core
++ P0P P0N P1P P1N P2P P2N P3P P3N P4P P4N P5P P5N P6P P6N P7P P7N VBN VDD VSS jwl_core
 
 * converters; the second of each pair has its inputs swapped
 xo0 P0P P0N OUT0 VDD VSS jwl_c2c

@@ -109,172 +109,10 @@ Pseudo-differential converter latched
    in the c2c bench never toggled. The inverter threshold does not track the input
    common mode. The structure was abandoned.
 
-Converter mirror stage slewed
-   The resistor-loaded preamplifier fed a symmetric current-mirror stage of 43 uA,
-   whose output node slewed: 425 to 710 ps of delay and 16 ps of delay sigma at tt.
-   Its private resistor and diode reference added 8 ps of sigma, and its ideal 300 mV
-   bench drive saturated the preamplifier at ss_cold, so the delay change read 0.06 ps
-   where samples stopped toggling. The bench now drives the converter from a pi24
-   interpolator fed by real driver units, and the cell was redesigned (next entries).
-
-Resistor-loaded converter stages were slow
-   Two PMOS pairs on 5 kohm loads, AC coupled and self-biased through an RC filter from
-   the second stage, took 600 ps at tt with 410 uA: the loads and the PMOS gates gave a
-   pole near 1 GHz. NMOS pairs on 3 kohm loads ahead of self-biased inverters took 390 to
-   450 ps. The self-biased inverter is a high-gain stage whose output pole lies below
-   1 GHz, so it alone delayed a 0.35 V sine by 160 to 220 ps.
-
-Self-biased inverters at ss_cold
-   AC-coupled inverters biased at their own trip point by a feedback resistor never
-   toggled at ss_cold. At 1.08 V and -40 C both devices sit near threshold at the trip
-   point, and a 1 um by 2 um inverter draws 1.8 uA there against 22 uA at tt. Inverter
-   stages now see only rail-to-rail or large, steep signals.
-
-Current-integrating output nodes
-   A replica-biased push-pull stage behind one CML stage, and a symmetric OTA behind two,
-   took 290 to 330 ps, and their delay grew by 16 to 31 ps between 1.0 and 0.7 of the
-   input. Their output nodes integrate a current that grows with the input slope, so the
-   crossing comes later for a smaller input. A gain stage ahead of the integrating node
-   reduced the change only to 20 ps, because at 1 GHz it cannot saturate the signal
-   on 100 uA. The mirror stage kept in the converter has the same fault: its delay
-   changes by 19 to 34 ps over the corners against 1 ps (c2c bench).
-
-Offset cancelled by a duty-cycle loop
-   A mirror stage ahead of the inverters balances near the diode voltage, not at the
-   inverter threshold, and without correction the output stayed low. The output and its
-   complement are now averaged and fed back to the opposite input gates, so the loop
-   holds the duty near 50 % and cancels the offset of every stage inside it, including a
-   DC offset of the interpolator. With only resistors and capacitors in the loop its gain
-   is about VDD/(pi a) for a gate amplitude a, near 4, so a duty error of 0.1 % (ff_cold)
-   to 2.5 % (ss_hot) remains. The filter capacitance was cut until the loop settled
-   within 10 ns. With an ideal sine drive this also lowered the tt delay from 258 to
-   227 ps, because the remaining 1 GHz ripple on the gates leads the input.
-
-Converter mismatch left by the passive loop
-   Over 20 mismatch samples the delay sigma was 3.35 ps at tt and 3.90 ps at ss_cold,
-   and the offset sigma 5.3 and 5.9 mV, against 1.5 ps and 1.6 mV (c2c bench). Most of
-   it is the offset of the mirror stage (4 um by 0.13 um pair, 2 um by 0.13 um mirror)
-   that the loop leaves, about a fifth at a loop gain near 4. The loop needs an
-   integrating amplifier so that its gain no longer rests on the input amplitude. The
-   same runs show an interpolator DC offset of 16.5 mV sigma at the pi24 output, which
-   the AC-coupled converter does not pass on.
-
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
    now give A and B 89 positions each.
-
-Ideal sources in the interpolator bench
-   The pi bench drove the interpolators with 0.2 V sines through 270 ohm, with
-   six cells on the inputs. It read the 22:9 cell at 21.1 deg, while in the top bench
-   at tt the 22:9 cell's output is 23.8 deg behind the 24:0 cell's. The bench now feeds all eight cells from
-   the core's own path (last limiters, coupling cell, five driver units, trunk
-   coupling and the 20 fF trunk estimates), with two converters and two flip-flops
-   on every output, and takes the stage delay from the 24:0 cell. The 22:9 cell then
-   reads 24.1 deg and the 17:17 cell 47.2 deg at tt. The trunks carry a third
-   harmonic of -27 dBc, so the weighted sums of the two cells' inputs already cross
-   25.5 and 49.7 deg behind I'. The cells then pull back by 1.3 and 2.5 deg, because
-   the 24:0 cell lags its input by more than they do, and a cell's delay through its
-   output pole depends on the waveform it passes.
-
-Hard drive at the last limiter
-   A 0.3 V differential trapezoid with 100 ps edges straight into the last limiter
-   gave trunks of 128 mV and -22.4 dBc of third harmonic, against 114.7 mV and
-   -26.7 dBc in the top bench, and the 22:9 cell read 25.8 deg. In the core the
-   limiters do not switch fully at 1 GHz: the last limiter's input is 250 mV of
-   fundamental with -19.3 dBc of third harmonic and 140 ps of 20-80 % rise. The bench
-   now drives a third limiter unit and its coupling cell with a 0.22 V trapezoid with
-   250 ps edges, which reproduces that input within 0.3 mV and 0.1 dB, and the trunks
-   within 0.4 mV and 0.5 dB.
-
-Interpolator bench did not settle
-   The drive first started at the edge of a half period. Through the coupling cells
-   that left a differential step of 12 mV on the trunks, which decayed with about
-   2.5 ns, and the 22:9 cell moved by 2.7 deg over 10 ns (0.48 deg between the last two
-   periods at 9 ns). The drive now starts in the middle of a half period, where the
-   coupling capacitors already hold their mean running charge, and the phases move by
-   under 0.05 deg a period after 6 ns. Under mismatch the units' offsets still settle
-   through the coupling cells, and after 6 ns one of 20 samples moved by 0.19 deg a
-   period, so the bench settles for 8 ns. It prints no phase if they move by more
-   than 0.2 deg.
-
-Interpolator phase spread
-   Over 20 mismatch samples at tt, each cell's phase behind the weighted sum of its
-   own inputs spreads by 1.66 to 2.24 deg (4.6 to 6.2 ps), against 0.5 deg for pairs,
-   loads and tails. The trunks carry 114 mV, a slope of 0.72 mV/ps at the crossing,
-   where the plan asked for 0.35 V. A pair of 0.6 um by 0.26 um fingers has about
-   3 mV of offset sigma, and the load resistors add about 1.7 mV referred to the
-   input, so the spread follows from the trunk amplitude. It is not fixed. Meeting
-   0.5 deg needs the offset over the slope cut by about four, for example the planned
-   three times the trunk swing with about twice the pair and load area.
-
-Interpolator tail headroom
-   The tail margin is the least VDS - VDSAT over the last period of every tail and
-   current sink in the eight cells, with VDSAT the PSP model's vdss saved in the
-   transient. For the pi24 tail at tt, vdss is 0.295 V where VGS - VTH is 0.344 V and
-   gds/gm has fallen to 0.1, so vdss marks the knee of the output curve. The tails
-   sit 0.50 V above ground at tt, and their source nodes move by only 6 mV over a
-   period at the trunk amplitude, so the crossing barely matters. The margin is
-   least at ss_hot, not at ss_cold: -5.7 mV with code 100 and -57 mV with code 111,
-   against 47 mV and -1 mV at ss_cold. At ss_hot a tail position carries 25 uA at
-   0.36 V, where vdss is 0.37 V. It is not fixed. Twice the tail width at the same
-   current would bring vdss near 0.26 V.
-
-I and Q paths
--------------
-
-The entries below came with the ac-coupled paths (review FC11 and FC12). Figures are from
-`signoff sim signoff/jewel.toml top` at the corner named, schematic.
-
-Offsets added up along the paths
-   In the first cut the duty error of I' and Q' under mismatch had a sigma of 10.5 to
-   13 deg, because the quadrature stage, four limiters and five drivers were dc coupled
-   and each amplified the offsets before it. A duty error of the input clock took the same
-   path. Every limiter and the drivers are now ac coupled onto a divided common mode
-   (jwl_acc, jwl_accd, jwl_vcm), the trunks are coupled onto 0.95 VDD (jwl_lpfd) and the
-   input clock is coupled onto VCML (jwl_acin). Over 13 mismatch samples at tt the duty
-   error of I' and Q' fell to about 1.5 deg.
-
-Drivers starved through a small coupling capacitor
-   With one limiter driving the five driver units through 300 fF and two low-pass
-   sections behind the drivers, the trunks carried 78 mV at tt and the typical run had
-   11 outputs in their slot. One unit cannot drive the drivers' gates through that
-   divider, and the sections lost the rest. The driver coupling became 1 pF.
-
-Third harmonic behind limiting drivers
-   With the drivers driven square and one section on the trunks, the trunks carried
-   191 mV, but the third harmonic at the interpolator outputs was -19.8 dBc and the
-   maximum step at the interpolator outputs 8.0 deg (RMS 2.15 deg at the outputs). A
-   weighted interpolator at angle theta turns a harmonic h into a crossing shift of about
-   h sin(4 theta + alpha). The three-section low-pass was moved ahead of the drivers, as
-   in the first cut, and the trunks are coupled straight from the drivers: -26.2 dBc at tt.
-
-Coupling network settling
-   With the low-pass ahead of the drivers the phases still moved 0.2 to 0.37 deg a
-   period after 12 ns, and OUT8 rang with a period near 16 ns from the operating point.
-   Six high-pass corners of 30 to 80 MHz in cascade settle far more slowly than one time
-   constant. The top and core benches start the clock from mid-supply, so the operating
-   point holds every coupling capacitor at its running charge, and settle for 20 ns. The
-   start-up bench covers the settling from a supply ramp.
-
-I/Q ratio behind ac-coupled limiters
-   The I/Q ratio after four limiters was 1.066 at ff_cold and 0.9 GHz and 1.040 at tt,
-   where the dc-coupled chain of the first cut gave 1.009 at worst. A short chain deck at
-   ff_cold showed why: each coupling cell with 6.5 kohm to the bias loses about a fifth of
-   the signal, so the stages never switch fully. 600 fF coupling capacitors made it worse
-   (1.105), because they load the stage before, and six half-current limiters gave 1.046.
-   Five unit limiters with 10 kohm to the bias give 1.015 at ff_cold and 1.007 at tt.
-
-Stronger limiting turns the crossings
-   With 20 kohm to the bias the ratio fell to 1.005, but the I-Q separation at ff_cold and
-   0.9 GHz grew from 94.7 to 96.1 deg and the RMS step error reached 2.02 deg. Limiting
-   that is set by bandwidth delays the larger of I and Q less than the smaller. 10 kohm
-   is the compromise kept (95.8 deg, 1.87 deg RMS).
-
-Six poles ahead of the limiters, again
-   Two low-pass sections ahead of the limiters brought the separation at 0.9 GHz to 88.7
-   to 91.7 deg, but at ss_hot and 1.1 GHz the limiters were starved again (separation
-   83.8 deg, duty error of I' 15 deg) and no run settled. One section was kept.
 
 Replica bias and mux
 --------------------
@@ -310,30 +148,141 @@ Start-up bench run time
    each corner. A 20 ps step and 600 ns, with a guard on VBN drift, cut it to
    about 2.6 minutes.
 
-Layout
-------
+Benches and tools
+-----------------
 
-LVS refused the wire estimates
-   The cparasitic capacitors in cells/*.spice stand in for wiring until the
-   layout is extracted, and LVS counts them as ideal elements that no layout
-   can hold. make layout writes the LVS schematic to build/layout/schematic
-   as the cells with those lines removed, so the sizes still come from the
-   cells alone.
+Loop gain taken from the closed loop
+   The loop bench took T = H/(1 - H) from the transfer between the selected reference
+   tap and the replica drain. That holds only if the OTA answers to the difference of
+   those two nodes alone, and it has a resistor tail and one more mirror pole on the REF
+   side. The bench also loaded VBN with one capacitor for 40 tails, where the macro has
+   about 68 unit-tail equivalents. The replica tail gate now has its own port, VBNR,
+   which jwl_top ties to VBN. The bench breaks the loop there with a 1 MH inductor and
+   injects through 1 F, which is exact because only a gate loads that node. A copy of the
+   replica half-unit restores the gate's load on VBN, and the mux, the core and the 17
+   converters hang on VBN as in jwl_top.
 
-Sink fingers split into two rows
-   The script groups transistors into rows by finger width, and 2.1 um over
-   three fingers did not equal 4.9 um over seven in floating point. The
-   interpolator sinks fell into two rows with an odd number of fingers on each
-   output, which the interleaving cannot place. Finger sizes are rounded to
-   0.1 nm before they are compared.
+Start-up bench on one unit
+   The start-up bench held the replica bias, one unit and one converter with a lumped
+   capacitor on VBN, and ramped the clock at the final supply. It now starts jwl_top
+   with the top bench's output loads, the flip-flops on their own supply, from a 20 ns
+   supply ramp, with the 50 ohm clock source on the same supply and running from the
+   start. measure/startup.py takes the later of the time at which VBN stays within 1 %
+   of its final value and the time from which every phase against OUT0 stays within
+   0.5 deg, and rejects a run in which either still drifts over the last ten periods.
 
-Cells placed off the 5 nm grid
-   Cells centred on the I/Q axis landed at half-nanometre offsets, and the
-   kit's deck reported every shape in them as off grid. Placements are
-   rounded to 10 nm, and wires take their coordinates from the rounded
-   placement.
+Start-up run time of the whole macro
+   The whole macro costs 2.5 to 4.5 s of CPU for each simulated nanosecond, nearly alike
+   over the run because the running clock keeps the step small. With a 10 ps step and
+   reltol 1e-4, 400 ns ran past the 30 minute time-out at tt. A 20 ps step, reltol 1e-3
+   and a 360 ns stop take 15 to 23 min at each corner.
 
-Metal4 pads between adjacent tracks
-   Via pads of 0.4 um on neighbouring 0.6 um tracks left 0.2 um of Metal4
-   against the 0.21 um rule. The pads under Metal5 drops are 0.38 um, which
-   still meets the minimum area of 0.144 um2.
+Run-time list counted other runs
+   tools/cputime.py listed every ngspice process on the machine, so a simulation started
+   beside CI showed among CI's longest runs. It now follows only the processes below the
+   one given by --parent, which .ci/run sets to its own shell, and it fails on a /proc
+   line that it cannot read.
+
+Main job ran the mismatch samples
+   `make top` ran signoff sim with each row's own sample count, so it ran the 20
+   mismatch samples of step_error_mismatch as well, and it exited 1 whenever a row was
+   missed. It now runs the typical corner once (--samples 0 and the nominal input duty),
+   and tools/top_result.py fails it only when the run did not work: no analysis or an
+   error in the log, or no phases_ok from measure/phase.py.
+
+Converter bench on ideal sines
+   The c2c bench drove the converter with ideal 300 mV sines, which saturated the first
+   converter's preamplifier at ss_cold, so its delay change read 0.06 ps where samples
+   stopped toggling. The bench now drives the converter from a pi24 interpolator whose
+   trunks come from five driver units each, with all eight interpolators on the trunks
+   and two converters on the output.
+
+Ac-coupled candidate core
+-------------------------
+
+The entries below are three recorded attempts at the 3-sigma step error under mismatch
+(review FC11 and FC12), and what followed from them, on a candidate of the core that was
+brought to DRC and LVS but not adopted. Its I and Q paths were ac coupled: the input clock
+onto an on-chip common mode, a coupling cell with resistors to a divided common mode ahead
+of every limiter and of the drivers, and the trunks coupled onto 0.95 VDD. Its
+interpolator pairs were 0.6 um by 0.26 um with 1 um tails, and the line's tap loads carried
+no tail current. Figures are from `signoff sim signoff/jewel.toml top` on the candidate's
+schematic at the corner named, 1.0 GHz unless stated. The macro keeps the first cut,
+because the candidate missed rows that the first cut meets (last entry).
+
+Attempt 1, limiting drivers into a two-section low-pass
+   Over 13 mismatch samples at tt the duty error of I' and Q' fell from a sigma of 10.5
+   to 13 deg to about 1.5 deg, so the coupling stops offsets from adding up. The trunks
+   carried only 78 mV and the interpolator outputs 107 mV, because one limiter unit could
+   not drive the five driver units through a 300 fF coupling capacitor, and the sections
+   lost the rest. The typical run had 11 outputs in their slot, the samples 1 to 7.
+
+Attempt 2, one section on the trunks
+   With a two-unit last limiter and 1 pF into the drivers, the trunks carried 191 mV and
+   the interpolator outputs 243 mV, with all 16 outputs in their slot, a maximum step of
+   3.77 deg and an RMS error of 2.15 deg against 2 deg. At the interpolator outputs the
+   maximum step was 8.0 deg, with a third harmonic of -19.8 dBc. A weighted interpolator
+   at angle theta turns a harmonic h into a crossing shift of about h sin(4 theta +
+   alpha), so too little filtering after hard limiting moves neighbouring outputs by
+   several degrees.
+
+Attempt 3, the low-pass ahead of the drivers
+   With the three-section low-pass ahead of the drivers, as in the first cut, and the
+   trunks coupled straight from them, the trunks carried 115 mV with -26.2 dBc at the
+   interpolator outputs and the duty error of I' and Q' was 0.07 deg. The phases still
+   moved 0.2 to 0.37 deg a period after 12 ns and OUT8 rang with a period near 16 ns:
+   six high-pass corners of 30 to 80 MHz in cascade settle far more slowly than one time
+   constant. With the clock starting from mid-supply and 20 ns of settling the run gave a
+   maximum step of 1.26 deg and an RMS error of 0.69 deg at tt.
+
+I/Q ratio behind coupled limiters
+   The I/Q ratio after four coupled limiters was 1.066 at ff_cold and 0.9 GHz, where the
+   dc-coupled chain of the first cut gives 1.009 at worst. A chain deck at ff_cold showed
+   that each coupling cell with 6.5 kohm to the bias loses about a fifth of the signal,
+   so the stages never switch fully. 600 fF coupling capacitors made it worse (1.105),
+   because they load the stage before, and six half-current limiters gave 1.046. Five
+   unit limiters with 10 kohm gave 1.015. With 20 kohm the ratio fell to 1.005 but the
+   I-Q separation grew from 94.7 to 96.1 deg and the RMS error reached 2.02 deg, because
+   limiting set by bandwidth delays the larger of I and Q less than the smaller. Two
+   low-pass sections ahead of the limiters brought the separation near 90 deg at 0.9 GHz
+   but starved the limiters at ss_hot and 1.1 GHz (83.8 deg, 15 deg of duty error).
+
+Common mode of the coupling cells settled slowly
+   The divider that set the coupling cells' common mode drove its 1 pF decoupling and the
+   coupling capacitors from about 13 kohm, a time constant near 150 ns, and at ss_hot the
+   node was still 80 mV from its final value 390 ns after a supply ramp. The phases
+   against OUT0 do not see it, but every run from a clock start settles through it. A
+   next candidate needs a stiff common-mode source.
+
+Interpolator phase spread
+   A driven interpolator bench on the candidate's trunks gave each cell's phase behind
+   the weighted sum of its own inputs a spread of 1.66 to 2.24 deg over 20 mismatch
+   samples at tt, against 0.5 deg for pairs, loads and tails. The trunks carried 114 mV,
+   0.72 mV/ps at the crossing, where the plan asked for 0.35 V, because the larger pairs
+   load the drivers. The least tail VDS - VDSAT (PSP vdss from the transient) was 47 mV
+   at ss_cold and -6 mV at ss_hot with code 100, and -1 and -57 mV with code 111.
+
+Converter with a duty-cycle loop
+   An ac-coupled mirror-stage converter whose output and complement are averaged and fed
+   back to the opposite gates cancels every dc offset inside the loop, the interpolator's
+   16.5 mV sigma included. With a 300 mV input it took 206 ps at tt and 300 ps at ss_hot,
+   with a delay sigma of 3.35 ps and an offset sigma of 5.3 mV over 20 samples, and its
+   delay changed by 19 to 34 ps between 0.7 and 1.0 of the input, because its output node
+   integrates a current that grows with the input slope. In the candidate core the loop
+   needed about 40 ns to settle at ss_hot, and at ff_cold and 0.9 GHz the RMS error
+   reached 2.73 deg. Self-biased inverters were tried first and did not toggle at
+   ss_cold, where a 1 um by 2 um inverter draws 1.8 uA at its trip point.
+
+Extracted candidate core
+   The candidate core was drawn from the kit's PCells with zero DRC errors and an LVS
+   match, but on its extracted netlist the interpolator outputs carried 5 to 9 mV. The
+   wiring added 100 fF to the first low-pass output (its own capacitors are 54 fF), 48 fF
+   to each limiter output (3 fF estimated), 130 fF to each line tap and 370 to 430 fF to
+   the trunks, unequal on P and N. The floor plan ran the paths across the whole block.
+
+Why the candidate was not adopted
+   On the schematic with five limiters and 10 kohm coupling resistors it met the limiter
+   ratio everywhere, but with the first cut's converter it did not settle at ss_hot and
+   ss_cold at 1.1 GHz, and with the duty-cycle converter the RMS error at ff_cold and
+   0.9 GHz was 2.73 deg and ss_cold and ss_hot did not settle within 20 ns. The first cut
+   meets every corner row with room, so it stays the macro until a candidate does.

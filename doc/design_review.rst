@@ -104,4 +104,114 @@ ss_cold, ss_hot and ff_cold.
      - blocks a release
      - The top runs for these rows will instantiate the extracted core once it is drawn.
      - Pending item layout.
-     - Not built yet: listed.
+     - Not built yet: listed. The candidate core was drawn to zero DRC errors and an LVS
+       match, but its extracted netlist carried far more wiring than the estimates and
+       did not pass a signal (design notes).
+
+Review of the first cut
+-----------------------
+
+A second review read the first cut as a designer reads it at a review and gave FC1 to
+FC12. Figures here come from `signoff sim` runs at the corner named, on the schematic
+with estimated wire loads. "Candidate" names the ac-coupled core described in
+doc/design_notes.rst, which was built and measured but not adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - FC1
+     - The converter's signal passes a slewing 43 uA mirror stage: 425 to 710 ps of delay
+       and 16 ps of delay sigma, with a private reference that adds 8 ps.
+     - blocks step_error_mismatch, duty_cycle
+     - A converter with a duty-cycle loop around an ac-coupled mirror stage was built:
+       206 ps at tt, 3.35 ps of delay sigma, 5.3 mV of offset sigma, 19 to 34 ps of delay
+       change. It was not adopted (see the design notes).
+     - c2c bench over 20 samples; rows converter_delay_typical, converter_delay_corners,
+       converter_delay_mismatch, converter_duty, converter_toggles.
+     - Open. The macro keeps the first converter; the rows are listed.
+   * - FC2
+     - Interpolator pairs of 0.3 um by 0.13 um fingers have 6.9 to 11.1 mV of offset.
+     - blocks step_error_mismatch
+     - Tried in the candidate at 0.6 um by 0.26 um: the larger gates cut the trunks to
+       about 114 mV and the cell phase sigma stayed 1.66 to 2.24 deg.
+     - Driven interpolator bench on the candidate, 20 samples.
+     - Open, not in the macro.
+   * - FC3
+     - Interpolator tails in triode at ss_cold; the 22:9 cell reads 20.1 to 20.8 deg.
+     - blocks step_error at corners
+     - Tail margin measured on the candidate from PSP's vdss in the transient: 47 mV at
+       ss_cold and -6 mV at ss_hot, code 100.
+     - Rows interpolator_angle_22 and interpolator_angle_17 (pi bench).
+     - Open, not in the macro; interpolator_angle_22 listed.
+   * - FC4
+     - The driver units load the last low-pass, so the interpolator output falls to
+       154 mV at ss_hot and 1.1 GHz.
+     - blocks interpolator_amplitude
+     - None in the macro. The candidate's drivers behind a coupling cell gave 100 to
+       240 mV.
+     - Row interpolator_amplitude, now from the top bench.
+     - Open, listed.
+   * - FC5
+     - The c2c bench drives the converter with ideal 300 mV sines.
+     - risks every converter row
+     - The bench drives a pi24 interpolator from five driver units on each trunk, with
+       all eight interpolators and two converters on it.
+     - The c2c bench.
+     - Fixed.
+   * - FC6
+     - The biased 17:17 dummies on the line taps sit in triode at ss_cold and burn 3 mA.
+     - risks quadrature, power
+     - Tap loads without tail current were built in the candidate.
+     - Rows line_amplitude and quadrature; power.
+     - Open, not in the macro.
+   * - FC7
+     - The quadrature figure is taken after the first limiter.
+     - risks step_error
+     - The top bench takes the I-Q separation at the driver outputs that the
+       interpolators see.
+     - Row quadrature.
+     - Fixed in the measurement; the row is listed.
+   * - FC8
+     - The loop bench takes T = H/(1 - H) on a light VBN load, and the start-up bench
+       starts neither the mux nor the top.
+     - risks bias_stability, startup
+     - The loop is broken at the replica tail gate with the whole macro on VBN. The
+       start-up bench ramps the supply of the whole macro with the clock on the same
+       supply.
+     - Rows bias_stability and startup.
+     - Fixed. See the results table in the README.
+   * - FC9
+     - power_mw includes the load flip-flops' supply current.
+     - risks power
+     - The flip-flops have their own supply in the top bench.
+     - Row power.
+     - Fixed.
+   * - FC10
+     - tools/cputime.py lists every ngspice process on the machine.
+     - minor
+     - It follows only the processes below .ci/run's shell.
+     - .ci/run output; tests/test_cputime.py.
+     - Fixed.
+   * - FC11
+     - Offsets add up along the dc-coupled I and Q paths: the duty error of I' and Q'
+       has a sigma of 10.5 and 13 deg.
+     - blocks step_error_mismatch
+     - Ac coupling of every stage, tried in the candidate: the duty error fell to about
+       1.5 deg over 13 samples.
+     - The top bench prints the duty error of I' and Q' (row iq_duty_mismatch), the
+       phases at the interpolator outputs and the converter skew.
+     - Open, not in the macro; step_error_mismatch and iq_duty_mismatch listed.
+   * - FC12
+     - The input's duty error reaches the I path as an amplified dc offset.
+     - breaks function for an input off 50 %
+     - Ac coupling of the input and of the paths, tried in the candidate.
+     - The top bench takes the input duty as a parameter; rows input_duty_function,
+       input_duty_step and input_duty_cycle at 45 and 55 %, every corner, 1 GHz.
+     - Open, listed.

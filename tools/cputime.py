@@ -67,8 +67,9 @@ def run_times(root, name, proc="/proc"):
     for pid in descendants(table, root):
         if table[pid][0] != name:
             continue
+        # an exiting process shows an empty command line
         command = command_line(pid, proc)
-        if command is not None:
+        if command:
             times[(pid, command)] = table[pid][2]
     return times
 
