@@ -13,6 +13,8 @@ PITCH = 0.6  # bus and track pitch
 BUS = 0.29  # bus and track width
 
 TRACKS = {}  # cell: {net: x of its port track}
+SPANS = {}  # cell: {net: (bottom, top) of its port track}
+SUPPLIES = {"VSS", "VDD", "VBN", "VCM", "VCML", "VCMT"}
 LINE = {}  # the line's units, and the height of their row
 
 ly = pya.Layout()
@@ -101,9 +103,9 @@ def um(number):
 
 # transistor rows
 
-def row(cell, x0, y0, width, length, strips, gates, x_left, x_right):
+def row(cell, x0, y0, width, length, strips, gates):
     """One nmos with len(gates) fingers at (x0, y0). strips[i] names the net of source/drain strip i and gates[i]
-    the gate of finger i. Gate buses lie above the row, source and drain buses below; returns {net: [bus y]}."""
+    the gate of finger i. Gate buses lie above the row, source and drain buses below; returns {net: [[y, x1, x2]]}."""
     fingers = len(gates)
     device = pcell("nmos", w=um(width * fingers), l=um(length), ng=str(fingers))
     place(cell, device, x0, y0)
@@ -115,6 +117,7 @@ def row(cell, x0, y0, width, length, strips, gates, x_left, x_right):
     # gates, one bus per net
     for level, net in enumerate(dict.fromkeys(gates)):
         y = y0 + width + 0.45 + PITCH * level
+        xs = []
         for finger, gate in enumerate(gates):
             if gate != net:
                 continue
@@ -125,12 +128,13 @@ def row(cell, x0, y0, width, length, strips, gates, x_left, x_right):
             square(cell, "cont", x, y, 0.08)
             rect(cell, "m1", x - 0.145, y - 0.17, x + 0.145, y + 0.17)
             square(cell, "via1", x, y, 0.095)
-        rect(cell, "m2", x_left, y - BUS / 2, x_right, y + BUS / 2)
-        buses.setdefault(net, []).append(y)
+            xs.append(x)
+        buses.setdefault(net, []).append([y, min(xs) - 0.2, max(xs) + 0.2])
 
     # sources and drains, one bus per net
     for level, net in enumerate(dict.fromkeys(strips)):
         y = y0 - 0.45 - PITCH * level
+        xs = []
         for strip, name in enumerate(strips):
             if name != net:
                 continue
@@ -138,8 +142,8 @@ def row(cell, x0, y0, width, length, strips, gates, x_left, x_right):
             rect(cell, "m1", x - 0.08, y, x + 0.08, y0 + 0.05)
             rect(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
             square(cell, "via1", x, y, 0.095)
-        rect(cell, "m2", x_left, y - BUS / 2, x_right, y + BUS / 2)
-        buses.setdefault(net, []).append(y)
+            xs.append(x)
+        buses.setdefault(net, []).append([y, min(xs) - 0.2, max(xs) + 0.2])
     return buses
 
 
@@ -222,25 +226,43 @@ def ptap(cell, x1, x2, y):
     return middle
 
 
-def channel(cell, buses, ports, x, bottom, top):
-    """One Metal3 track for each port and each net that has more than one bus, with a via on each of its buses."""
-    tracks, nets = {}, [net for net in ports] + [net for net in buses if net not in ports and len(buses[net]) > 1]
+def channel(cell, buses, ports, x, bottom, top, reach):
+    """One Metal3 track for each port and each net that has more than one bus, with a via on each of its buses.
+    Buses run from their own connections to their track; a track spans its buses, a supply the whole cell,
+    and reach names the ports whose tracks go on to the top or the bottom."""
+    tracks, spans = {}, {}
+    nets = ports + [net for net in buses if net not in ports and len(buses[net]) > 1]
     for n, net in enumerate(nets):
         xt = x + PITCH * n
-        low, high = (bottom, top) if net in ports else (min(buses[net]), max(buses[net]))
+        found = buses.get(net) or buses[ports[0]]
+        low, high = min(bus[0] for bus in found), max(bus[0] for bus in found)
+        if net in SUPPLIES or reach.get(net) in ("top", "both"):
+            high = top
+        if net in SUPPLIES or reach.get(net) in ("bottom", "both"):
+            low = bottom
         rect(cell, "m3", xt - BUS / 2, low - BUS / 2, xt + BUS / 2, high + BUS / 2)
-        for y in buses.get(net, []):
+        for y, x1, x2 in buses.get(net, []):
             square(cell, "via2", xt, y, 0.095)
-        tracks[net] = xt
+            rect(cell, "m2", min(x1, xt - 0.2), y - BUS / 2, max(x2, xt + 0.2), y + BUS / 2)
+        tracks[net], spans[net] = xt, (low, high)
         if net in ports:
             label(cell, "m3", net, xt, (low + high) / 2)
-    TRACKS[cell.name] = tracks
-    return tracks, x + PITCH * len(nets)
+    for net in buses:
+        if net not in tracks:
+            for y, x1, x2 in buses[net]:
+                rect(cell, "m2", x1, y - BUS / 2, x2, y + BUS / 2)
+    TRACKS[cell.name], SPANS[cell.name] = tracks, spans
+    return tracks
 
 
-def amplifier(name, dummies=False):
+def direction(ports):
+    """Inputs are reached from above and outputs from below."""
+    return {net: "bottom" if net.startswith("OUT") else "top" for net in ports if net not in SUPPLIES}
+
+
+def amplifier(name, dummies=False, split=False, reach=None):
     """A resistor-loaded nmos stage: rows of fingers from the tails up, the loads above them, and a Metal3
-    track on the right for each port."""
+    track on the right for each port. split gives each tail and each pair its own row."""
     spec = CELLS[name]
     ports = spec["ports"]
     outputs = [net for net in ports if net.startswith("OUT")]
@@ -251,9 +273,10 @@ def amplifier(name, dummies=False):
     # rows by finger size, the pair with the shortest fingers on top
     rows = {}
     for device in mos:
-        rows.setdefault(finger_size(device), []).append(device)
+        group = (device["nodes"][2] if device["nodes"][0] in outputs else device["name"]) if split else ""
+        rows.setdefault(finger_size(device) + (group,), []).append(device)
     drawn = []
-    for (width, length), devices in sorted(rows.items(), key=lambda item: -item[0][1]):
+    for (width, length, group), devices in sorted(rows.items(), key=lambda item: (-item[0][1], item[0][2])):
         if all(device["nodes"][0] in outputs for device in devices):
             shortest = length == min(key[1] for key in rows)
             end = None
@@ -269,25 +292,18 @@ def amplifier(name, dummies=False):
 
     widest = max(row_width(length, len(gates)) for width, length, strips, gates in drawn)
     cell = ly.create_cell(name)
-    count = {}
-    for width, length, strips, gates in drawn:
-        for net in set(strips) | set(gates):
-            count[net] = count.get(net, 0) + 1
-    tracks = len(ports) + len([net for net in count if net not in ports and count[net] > 1])
-    x_right = widest + 0.9 + PITCH * tracks
     buses, y = {}, 0.0
     tie = ptap(cell, 0, widest, y)
-    rect(cell, "m2", -0.1, tie - BUS / 2, x_right, tie + BUS / 2)
-    buses.setdefault("VSS", []).append(tie)
+    buses.setdefault("VSS", []).append([tie, -0.1, widest])
     y += 1.0
     for width, length, strips, gates in drawn:
         below, above = row_extent(width, strips, gates)
         y0 = y + below
         x0 = (widest - row_width(length, len(gates))) / 2
-        for net, found in row(cell, x0, y0, width, length, strips, gates, -0.1, x_right).items():
+        for net, found in row(cell, x0, y0, width, length, strips, gates).items():
             buses.setdefault(net, []).extend(found)
         y = y0 + above + 0.2
-    pair_bus = {net: max(buses[net]) for net in outputs}
+    pair_bus = {net: max(buses[net], key=lambda bus: bus[0]) for net in outputs}
 
     # loads
     y += 1.0
@@ -299,78 +315,109 @@ def amplifier(name, dummies=False):
         body = pcell("rppd", w=um(width), l=um(length), b="0")
         place(cell, body, x, y + 0.61)
         xc = x + width / 2
+        bus = pair_bus[load["nodes"][1]]
         via(cell, xc, y + 0.61 - 0.28, 1, 3)
-        rect(cell, "m3", xc - BUS / 2, pair_bus[load["nodes"][1]] - BUS / 2, xc + BUS / 2, y + 0.61 - 0.28 + 0.2)
-        square(cell, "via2", xc, pair_bus[load["nodes"][1]], 0.095)
+        rect(cell, "m3", xc - BUS / 2, bus[0] - BUS / 2, xc + BUS / 2, y + 0.61 - 0.28 + 0.2)
+        square(cell, "via2", xc, bus[0], 0.095)
+        bus[1], bus[2] = min(bus[1], xc - 0.2), max(bus[2], xc + 0.2)
         square(cell, "via1", xc, y + 0.61 + length + 0.28, 0.095)
     top = y + 0.61 + max(lengths) + 0.28
-    rect(cell, "m2", -0.1, top - BUS / 2, x_right, top + BUS / 2)
-    buses.setdefault(loads[0]["nodes"][0], []).append(top)
+    buses.setdefault(loads[0]["nodes"][0], []).append([top, -0.1, widest])
 
-    channel(cell, buses, ports, widest + 0.9, -0.3, top + 0.3)
+    channel(cell, buses, ports, widest + 0.9, -0.3, top + 0.3, direction(ports) if reach is None else reach)
     return cell
 
 
+def resistor(cell, part, x, base, bus):
+    """An rppd standing on base, each end down to its net's bus on Metal3; returns its right edge."""
+    width, length = size(part, "w"), size(part, "l")
+    place(cell, pcell("rppd", w=um(width), l=um(length), b="0"), x, base + 0.61)
+    low, high = base + 0.61 - 0.28, base + 0.61 + length + 0.28
+    middle, beside = x + width / 2, x + width + 0.2 + 0.6
+    via(cell, middle, low, 1, 3)
+    rect(cell, "m3", middle - BUS / 2, bus(part["nodes"][0], middle) - BUS / 2, middle + BUS / 2, low + 0.2)
+    square(cell, "via1", middle, high, 0.095)
+    rect(cell, "m2", middle - 0.2, high - 0.2, beside + 0.2, high + 0.2)
+    square(cell, "via2", beside, high, 0.095)
+    rect(cell, "m3", beside - BUS / 2, bus(part["nodes"][1], beside) - BUS / 2, beside + BUS / 2, high + 0.2)
+    return beside + 1.0, high + 0.3
+
+
+def capacitor(cell, part, x, base, bus):
+    """A MIM capacitor above base, both plates down to their buses on Metal3; returns its right edge."""
+    width, length = size(part, "w"), size(part, "l")
+    plate = pcell("cmim", w=um(width), l=um(length))
+    bottom = base + 2.6
+    place(cell, plate, x, bottom)
+    inner = shapes_of(plate, "tm1")[0]
+
+    # bottom plate, through Metal5's margin
+    xb = x + 1.0
+    via(cell, xb, bottom - 0.3, 3, 5)
+    rect(cell, "m3", xb - BUS / 2, bus(part["nodes"][1], xb) - BUS / 2, xb + BUS / 2, bottom - 0.3 + 0.2)
+
+    # top plate, on a TopMetal1 tab past the bottom plate
+    xt, land = x + width - 1.6, bottom - 0.6 - 0.3 - 0.31
+    rect(cell, "tm1", xt - 0.82, land - 0.82, xt + 0.82, bottom + inner.bottom + 0.5)
+    square(cell, "topvia1", xt, land, 0.21)
+    square(cell, "m5", xt, land, 0.31)
+    via(cell, xt, land, 3, 5)
+    rect(cell, "m3", xt - BUS / 2, bus(part["nodes"][0], xt) - BUS / 2, xt + BUS / 2, land + 0.2)
+    return x + width + 0.6 + 2.4, bottom + length + 0.6
+
+
 def network(name):
-    """Resistors and MIM capacitors in a row over a bus for each net, with the port tracks on the right."""
+    """Resistors and MIM capacitors in bands, the P side's parts in the lower band and the N side's in the upper
+    (resistors and capacitors where there are no sides), each band over a short bus for each of its nets.
+    Parts on ports stand next to the port tracks on the right."""
     spec = CELLS[name]
     ports = spec["ports"]
     parts = [one for one in spec["elements"] if one["model"] in ("rppd", "cap_cmim")]
-    nets = list(dict.fromkeys(net for one in parts for net in one["nodes"][:2]))
-    nets = [net for net in ports if net in nets or net == "VSS"] + [net for net in nets if net not in ports]
-    bus = {net: 1.2 + PITCH * n for n, net in enumerate(nets)}
-    base = max(bus.values()) + 1.2
+
+    def side(part):
+        ends = [net[-1] for net in part["nodes"][:2] if net not in SUPPLIES and net[-1] in "PN"]
+        return ends[0] if ends else None
+
+    if all(side(part) for part in parts):
+        bands = [[one for one in parts if side(one) == "P"], [one for one in parts if side(one) == "N"]]
+    else:
+        bands = [[one for one in parts if one["model"] == "rppd"], [one for one in parts if one["model"] == "cap_cmim"]]
+
+    def rank(part):
+        touched = [ports.index(net) for net in part["nodes"][:2] if net in ports and net not in SUPPLIES]
+        return min(touched) if touched else len(ports)
+
     cell = ly.create_cell(name)
+    buses, y, right = {}, 0.0, 0.0
+    tie = ptap(cell, 0, 1.0, y)
+    buses["VSS"] = [[tie, -0.1, 1.0]]
+    y = 1.2
+    for band in bands:
+        order = sorted(band, key=rank)
+        nets = list(dict.fromkeys(net for one in order for net in one["nodes"][:2]))
+        level = {net: y + PITCH * n for n, net in enumerate(nets)}
+        found = {net: [level[net], 1e9, -1e9] for net in nets}
+        base = max(level.values()) + 1.2
 
-    x, top = 0.5, base
-    for part in [one for one in parts if one["model"] == "rppd"]:
-        width, length = size(part, "w"), size(part, "l")
-        place(cell, pcell("rppd", w=um(width), l=um(length), b="0"), x, base + 0.61)
-        low, high = base + 0.61 - 0.28, base + 0.61 + length + 0.28
-        middle, beside = x + width / 2, x + width + 0.2 + 0.6
-        via(cell, middle, low, 1, 3)
-        rect(cell, "m3", middle - BUS / 2, bus[part["nodes"][0]] - BUS / 2, middle + BUS / 2, low + 0.2)
-        square(cell, "via2", middle, bus[part["nodes"][0]], 0.095)
-        square(cell, "via1", middle, high, 0.095)
-        rect(cell, "m2", middle - 0.2, high - 0.2, beside + 0.2, high + 0.2)
-        square(cell, "via2", beside, high, 0.095)
-        rect(cell, "m3", beside - BUS / 2, bus[part["nodes"][1]] - BUS / 2, beside + BUS / 2, high + 0.2)
-        square(cell, "via2", beside, bus[part["nodes"][1]], 0.095)
-        x, top = beside + 1.0, max(top, high + 0.3)
+        def bus(net, x):
+            found[net][1], found[net][2] = min(found[net][1], x - 0.2), max(found[net][2], x + 0.2)
+            square(cell, "via2", x, level[net], 0.095)
+            return level[net]
 
-    x += 1.0
-    for part in [one for one in parts if one["model"] == "cap_cmim"]:
-        width, length = size(part, "w"), size(part, "l")
-        plate = pcell("cmim", w=um(width), l=um(length))
-        bottom = base + 2.6
-        place(cell, plate, x, bottom)
-        inner = shapes_of(plate, "tm1")[0]
+        # right to left, the parts on ports first
+        widths = [size(one, "w") + (1.8 if one["model"] == "rppd" else 3.0) for one in order]
+        x, top = sum(widths) + 0.5, base
+        for part, width in zip(order, widths):
+            x -= width
+            draw = resistor if part["model"] == "rppd" else capacitor
+            top = max(top, draw(cell, part, x, base, bus)[1])
+        right = max(right, sum(widths) + 0.5)
+        for net, entry in found.items():
+            buses.setdefault(net, []).append(entry)
+        y = top + 0.6
 
-        # bottom plate, through Metal5's margin
-        xb = x + 1.0
-        via(cell, xb, bottom - 0.3, 3, 5)
-        rect(cell, "m3", xb - BUS / 2, bus[part["nodes"][1]] - BUS / 2, xb + BUS / 2, bottom - 0.3 + 0.2)
-        square(cell, "via2", xb, bus[part["nodes"][1]], 0.095)
-
-        # top plate, on a TopMetal1 tab past the bottom plate
-        xt, land = x + width - 1.6, bottom - 0.6 - 0.3 - 0.31
-        rect(cell, "tm1", xt - 0.82, land - 0.82, xt + 0.82, bottom + inner.bottom + 0.5)
-        square(cell, "topvia1", xt, land, 0.21)
-        square(cell, "m5", xt, land, 0.31)
-        via(cell, xt, land, 3, 5)
-        rect(cell, "m3", xt - BUS / 2, bus[part["nodes"][0]] - BUS / 2, xt + BUS / 2, land + 0.2)
-        square(cell, "via2", xt, bus[part["nodes"][0]], 0.095)
-        x, top = x + width + 0.6 + 2.4, max(top, bottom + length + 0.6)
-
-    widest = x
-    x_right = widest + 0.6 + PITCH * len(ports)
-    tie = ptap(cell, 0, widest, 0.0)
-    rect(cell, "m2", -0.1, tie - BUS / 2, x_right, tie + BUS / 2)
-    buses = {net: [y] for net, y in bus.items()}
-    buses["VSS"] = buses.get("VSS", []) + [tie]
-    for net, y in bus.items():
-        rect(cell, "m2", -0.1, y - BUS / 2, x_right, y + BUS / 2)
-    channel(cell, buses, ports, widest + 0.6, -0.3, top + 0.3)
+    buses["VSS"][0][2] = right
+    channel(cell, buses, ports, right + 0.6, -0.3, y - 0.3, direction(ports))
     return cell
 
 
@@ -387,11 +434,21 @@ class Placed:
         self.right = x - box.left if mirror else x + box.right
         self.bottom, self.top = y + box.bottom, y + box.top
         self.x = x
+        self.y = y
         parent.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(2 if mirror else 0, mirror, x, y)))
 
     def track(self, net):
         local = TRACKS[self.cell.name][net]
         return self.x - local if self.mirror else self.x + local
+
+    def span(self, net):
+        low, high = SPANS[self.cell.name][net]
+        return self.y + low, self.y + high
+
+
+def riser(cell, x, y1, y2):
+    """A Metal3 wire that carries a track on from y1 to y2."""
+    rect(cell, "m3", x - BUS / 2, min(y1, y2) - BUS / 2, x + BUS / 2, max(y1, y2) + BUS / 2)
 
 
 def across(cell, y, xs, extend=()):
@@ -418,14 +475,14 @@ def line():
     pitch = max(unit.dbbox().width(), load.dbbox().width()) + 2.0
     chain = [one for one in spec["elements"] if one["model"] == "jwl_cml_unit"]
     loads = [one for one in spec["elements"] if one["model"] == "jwl_qs"]
-    rise = load.dbbox().height() + 4.0
+    rise = load.dbbox().height() + 8.0
     units = {one["name"]: Placed(cell, unit, pitch * n, rise) for n, one in enumerate(chain)}
     LINE.update(units, rise=rise)
     driver = {one["nodes"][2]: one["name"] for one in chain}
     tied = {}
     for one in loads:
         source = units[driver[one["nodes"][0]]]
-        tied[one["name"]] = Placed(cell, load, source.x, 0.0)
+        tied[one["name"]] = Placed(cell, load, source.x + unit.dbbox().center().x - load.dbbox().center().x, 0.0)
         tied[one["name"]].name = one["name"]
 
     # supplies, one rail each along both rows
@@ -449,10 +506,12 @@ def line():
             # tap to its load, down on Metal5
             for other in loads:
                 if net in other["nodes"][:4]:
-                    x, y = here.track(["OUTP", "OUTN"][n]), 2.8 + PITCH * n
+                    x, y = here.track(["OUTP", "OUTN"][n]), load.dbbox().top + 1.0 + PITCH * n
                     square(cell, "via3", x, rise + 0.4, 0.095)
                     drop(cell, x, rise + 0.4, y)
                     ports = [port for port, node in zip(CELLS["jwl_qs"]["ports"], other["nodes"]) if node == net]
+                    for port in ports:
+                        riser(cell, tied[other["name"]].track(port), tied[other["name"]].span(port)[1], y)
                     across(cell, y, [tied[other["name"]].track(port) for port in ports], [x])
 
     # ports
@@ -473,202 +532,203 @@ def one_net(spec, placed, port):
 
 
 def core():
-    """Rows from the interpolators up to the line, I on the left and Q mirrored on the right; Metal4 runs
-    along the rows and Metal5 between them, in a gap on the I/Q axis and in columns at the left edge."""
+    """The line on top with the quadrature stages in its load row, the I path below in a column on the left and
+    the Q path mirrored on the right, each stage under the one that drives it, then the trunks and the row of
+    interpolators. Supplies come down Metal5 spines beside each column."""
     spec = CELLS["jwl_core"]
     cell = ly.create_cell("jwl_core")
     element = {one["name"]: one for one in spec["elements"]}
-    gap, space = 12.0, 6.0
     placed = {}
 
     def put(name, x, y, mirror=False):
-        model = element[name]["model"]
-        placed[name] = Placed(cell, ly.cell(model), x, y, mirror)
-        placed[name].name = name
+        placed[name] = Placed(cell, ly.cell(element[name]["model"]), x, y, mirror)
         return placed[name]
 
-    def pin(name, port):
-        """x of the track that carries a port of an instance."""
-        return placed[name].track(port)
+    def ports_of(name):
+        return CELLS[element[name]["model"]]["ports"]
 
     def net_of(name, port):
-        return element[name]["nodes"][CELLS[element[name]["model"]]["ports"].index(port)]
+        return element[name]["nodes"][ports_of(name).index(port)]
 
     def pins(net, names):
-        return [pin(name, port) for name in names for port in CELLS[element[name]["model"]]["ports"] if net_of(name, port) == net]
+        return [(name, port) for name in names for port in ports_of(name) if net_of(name, port) == net]
 
-    # interpolators
-    interpolators = [f"xp{n}" for n in range(8)]
-    step = max(ly.cell(element[name]["model"]).dbbox().width() for name in interpolators) + 3.0
-    for n, name in enumerate(interpolators):
-        x = -gap / 2 - (4 - n) * step if n < 4 else gap / 2 + (n - 4) * step
-        put(name, x + 0.1, 0.0)
-    y1 = 0.0
-    top1 = max(placed[name].top for name in interpolators)
+    def outputs(name):
+        return [net_of(name, port) for port in ports_of(name) if port.startswith("OUT")]
 
-    # low-pass into the trunks
-    y2 = top1 + space
-    lpfd = ly.cell("jwl_lpfd").dbbox()
-    put("xfi", -gap / 2 - lpfd.right, y2)
-    put("xfq", gap / 2 + lpfd.right, y2, True)
-    top2 = y2 + lpfd.height()
-
-    # drivers
-    y3 = top2 + space
-    drivers = {"i": ["xdi"] + [f"xdi{n}" for n in range(1, 6)], "q": ["xdq"] + [f"xdq{n}" for n in range(1, 6)]}
-    limiters = {"i": ["xli4", "xli5", "xci4", "xli3", "xci3", "xli2", "xci2", "xli1", "xci1"],
-                "q": ["xlq4", "xlq5", "xcq4", "xlq3", "xcq3", "xlq2", "xcq2", "xlq1", "xcq1"]}
-    last = {"i": ["xli4", "xli5"], "q": ["xlq4", "xlq5"]}
-
-    def height(names):
-        return max(ly.cell(element[name]["model"]).dbbox().height() for name in names)
-
-    y4 = y3 + height(drivers["i"]) + space
-    y5 = y4 + height(limiters["i"]) + space
-    for side, sign in (("i", -1), ("q", 1)):
-        for y, names in ((y3, drivers[side]), (y4, limiters[side])):
-            x = gap / 2
-            for name in names:
-                box = ly.cell(element[name]["model"]).dbbox()
-                put(name, sign * (x + box.right), y, sign > 0)
-                x += box.width() + 1.5
-
-    # quadrature stage, its low-pass and the common-mode string
-    vcm = ly.cell("jwl_vcm").dbbox()
-    put("xvcm", -vcm.center().x, y5)
-    qs, lpf = ly.cell("jwl_qs").dbbox(), ly.cell("jwl_lpf").dbbox()
-    inner = vcm.width() / 2 + 2.0
-    put("xqi", -inner - qs.right, y5)
-    put("xqq", inner + qs.right, y5, True)
-    put("xfi0", -inner - qs.width() - 2.0 - lpf.right, y5)
-    put("xfq0", inner + qs.width() + 2.0 + lpf.right, y5, True)
-    y6 = y5 + vcm.height() + space
-
-    # line
-    line_box = ly.cell("jwl_line").dbbox()
-    line_x = -line_box.center().x
-    line_x = put("xline", line_x, y6).x
-
-    left = min(one.left for one in placed.values()) - 3.0
-    right = max(one.right for one in placed.values()) + 3.0
-    columns = {"VSS": left, "VDD": left - PITCH, "VBN": left - 2 * PITCH}
-    rails = {}
-
-    def rail(y, net, names, ends=()):
-        across(cell, y, pins(net, names), [columns[net]] + list(ends))
-        rails.setdefault(net, []).append(y)
-
-    # row 1: trunks of equal length across every interpolator, fed on the axis
-    trunks = ["ITP", "ITN", "QTP", "QTN"]
-    low, high = min(one.left for one in map(placed.get, interpolators)), max(one.right for one in map(placed.get, interpolators))
-    feed = {"ITP": -2.4, "ITN": -3.0, "QTP": 2.4, "QTN": 3.0}
-    for n, net in enumerate(trunks):
-        across(cell, y1 + 1.0 + PITCH * n, pins(net, interpolators), [low, high])
-    for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        rail(y1 + 3.4 + PITCH * n, net, interpolators)
-
-    # row 2: drivers' low-pass, from the axis down to the trunks
-    for name, nets in (("xfi", ("ITP", "ITN")), ("xfq", ("QTP", "QTN"))):
-        for n, net in enumerate(nets):
-            y = y2 + 2.2 + PITCH * n
-            across(cell, y, pins(net, [name]), [feed[net]])
-            drop(cell, feed[net], y, y1 + 1.0 + PITCH * trunks.index(net))
-    rail(y2 + 4.0, "VSS", ["xfi", "xfq"])
-    across(cell, y2 + 3.4, pins("VCMT", ["xfi", "xfq"]), [0.0])
-
-    # row 3: coupling into the drivers, drivers into the low-pass
-    for side, sign in (("i", -1), ("q", 1)):
-        names = drivers[side]
-        out = net_of(names[1], "OUTP"), net_of(names[1], "OUTN")
-        for n, net in enumerate(out):
-            x = sign * (1.2 + PITCH * n)
-            y = y3 + 3.4 + PITCH * n
-            across(cell, y, pins(net, names), [x])
-            drop(cell, x, y, y2 + 1.0 + PITCH * n)
-            across(cell, y2 + 1.0 + PITCH * n, pins(net, ["xfi" if side == "i" else "xfq"]), [x])
-        for n, port in enumerate(["OUTP", "OUTN"]):
-            across(cell, y3 + 4.6 + PITCH * n, pins(net_of(names[0], port), names))
-    for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        rail(y3 + 1.0 + PITCH * n, net, drivers["i"] + drivers["q"])
-    across(cell, y3 + 2.8, pins("VCML", drivers["i"] + drivers["q"]), [-0.6])
-
-    # row 4: limiters, each through its coupling cell; the last one's output down the axis
-    for side, sign in (("i", -1), ("q", 1)):
-        names = limiters[side]
-        for name in names:
-            for n, port in enumerate(["OUTP", "OUTN"]):
-                net = net_of(name, port)
-                users = [other for other in names if net in element[other]["nodes"][:2]]
-                if users:
-                    across(cell, y4 + 3.4 + PITCH * n, pins(net, [name] + users))
-        for n, port in enumerate(["OUTP", "OUTN"]):
-            net = net_of(last[side][0], port)
-            x = sign * (1.2 + PITCH * n)
-            across(cell, y4 + 8.5 + PITCH * n, pins(net, last[side]), [x])
-            drop(cell, x, y4 + 8.5 + PITCH * n, y3 + 8.5 + PITCH * n)
-            across(cell, y3 + 8.5 + PITCH * n, pins(net, [drivers[side][0]]), [x])
-    for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        rail(y4 + 1.0 + PITCH * n, net, limiters["i"] + limiters["q"])
-    across(cell, y4 + 2.8, pins("VCML", limiters["i"] + limiters["q"]), [-0.6])
-
-    # row 5: quadrature stage, its low-pass, and the outer drop to the first coupling cells
-    for side, sign, quad, filt in (("i", -1, "xqi", "xfi0"), ("q", 1, "xqq", "xfq0")):
-        for n, port in enumerate(["OUTP", "OUTN"]):
-            across(cell, y5 + 5.2 + PITCH * n, pins(net_of(quad, port), [quad, filt]))
-            net = net_of(filt, port)
-            x = (left + 1.6 - PITCH * n) if sign < 0 else (right - 1.6 + PITCH * n)
-            across(cell, y5 + 6.4 + PITCH * n, pins(net, [filt]), [x])
-            drop(cell, x, y5 + 6.4 + PITCH * n, y4 + 4.6 + PITCH * n)
-            across(cell, y4 + 4.6 + PITCH * n, pins(net, [limiters[side][-1]]), [x])
-    for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        names = ["xqi", "xqq", "xvcm"] + (["xfi0", "xfq0"] if net == "VSS" else [])
-        rail(y5 + 1.0 + PITCH * n, net, names)
-    for x, net, rows in ((0.0, "VCMT", [y2 + 3.4]), (-0.6, "VCML", [y4 + 2.8, y3 + 2.8])):
-        y = y5 + (7.6 if net == "VCMT" else 8.2)
-        across(cell, y, pins(net, ["xvcm"]), [x])
-        drop(cell, x, y, rows[-1])
-        for other in rows[:-1]:
-            square(cell, "via4", x, other, 0.095)
-
-    # row 6: the line's taps down to the quadrature stage
+    # line, centred on the axis
+    unit = ly.cell("jwl_cml_unit").dbbox()
+    middle = (LINE["xd0"].x + LINE["xd1"].x) / 2 + unit.center().x
+    line = put("xline", -middle, 0.0)
     rise = LINE["rise"]
-    for n, (unit, port) in enumerate([("xbuf", "OUTP"), ("xbuf", "OUTN"), ("xu4", "OUTP"), ("xu4", "OUTN")]):
-        net = net_of("xline", ["AP", "AN", "BP", "BN"][n])
-        x = line_x + LINE[unit].track(port)
-        square(cell, "via3", x, y6 + rise + 5.0, 0.095)
-        drop(cell, x, y6 + rise + 5.0, y5 + 2.8 + PITCH * n)
-        across(cell, y5 + 2.8 + PITCH * n, pins(net, ["xqi", "xqq"]), [x])
-    for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        y = y6 + rise + 6.0 + PITCH * n
-        across(cell, y, [line_x + LINE["xd0"].track(net)], [columns[net]])
-        rails.setdefault(net, []).append(y)
 
-    # supply columns
-    for net, x in columns.items():
-        drop(cell, x, min(rails[net]), max(rails[net]))
-        for y in rails[net]:
+    def line_track(name, port):
+        return line.x + LINE[name].track(port)
+
+    # quadrature stages in the line's load row, under the units that drive their a inputs
+    qs = ly.cell("jwl_qs").dbbox()
+    driver = {net: one["name"] for one in CELLS["jwl_line"]["elements"] if one["model"] == "jwl_cml_unit" for net in one["nodes"][2:4]}
+    a_tap = driver[net_of("xline", "AP")]
+    x_qs = line.x + LINE[a_tap].x + unit.center().x - qs.center().x
+    put("xqi", x_qs, 0.0)
+    put("xqq", -x_qs, 0.0, True)
+
+    # both paths, stage by stage from the quadrature stage to the trunks
+    trunks = ["ITP", "QTP", "QTN", "ITN"]
+    paths = {}
+    for side, start in (("i", "xqi"), ("q", "xqq")):
+        groups, last = [], [start]
+        while not set(outputs(last[0])) <= set(trunks):
+            feed = outputs(last[0])
+            last = [one["name"] for one in spec["elements"] if one["nodes"][:2] == feed]
+            groups.append(last)
+        paths[side] = groups
+
+    x0 = placed["xqi"].track(ports_of("xqi")[0])
+    gap = 3.0
+    spines = {net: x0 + 8.0 + 1.0 * n for n, net in enumerate(["VSS", "VDD", "VBN", "VCML", "VCMT"])}
+    stubs = []
+
+    def hop(upper, lower):
+        """The outputs of the upper group down to the inputs of the lower one, on a Metal4 jog in the gap."""
+        base = min(placed[name].bottom for name in upper)
+        for n, net in enumerate(outputs(upper[0])):
+            y = base - 1.0 - 1.0 * n
+            ends = []
+            for name, port in pins(net, upper + lower):
+                x = placed[name].track(port)
+                low, high = placed[name].span(port)
+                riser(cell, x, y, low if name in upper else high)
+                ends.append(x)
+            across(cell, y, ends)
+
+    for side, sign in (("i", 1), ("q", -1)):
+        upper = ["xqi" if side == "i" else "xqq"]
+        for group in paths[side]:
+            top = min(placed[name].bottom for name in upper) - gap
+            for k, name in enumerate(group):
+                box = ly.cell(element[name]["model"]).dbbox()
+                local = TRACKS[element[name]["model"]][ports_of(name)[0]]
+                step = k * (box.width() + 1.0)
+                put(name, sign * (x0 - local - step), top - box.top, sign < 0)
+            hop(upper, group)
+            upper = group
+
+    # common-mode string on the axis, halfway down
+    rows = [placed[group[0]] for group in paths["i"]]
+    level = rows[len(rows) // 2]
+    vcm = ly.cell("jwl_vcm").dbbox()
+    put("xvcm", -vcm.center().x, level.top - vcm.top)
+
+    # trunks under the paths, with equal lengths and equal crossings for every interpolator
+    interpolators = [name for name in element if element[name]["model"].startswith("jwl_pi")]
+    step = max(ly.cell(element[name]["model"]).dbbox().width() for name in interpolators) + 3.0
+    bottom = min(one.bottom for one in placed.values())
+    trunk_y = {net: bottom - 2.0 - 1.5 * n for n, net in enumerate(reversed(trunks))}
+    row_top = min(trunk_y.values()) - 2.0
+    height = max(ly.cell(element[name]["model"]).dbbox().top for name in interpolators)
+    middle = len(interpolators) // 2
+    feeds = [placed[name].track(port) for net in trunks for name, port in pins(net, [paths["i"][-1][0], paths["q"][-1][0]])]
+
+    def slots(shift):
+        found = []
+        for n, name in enumerate(interpolators):
+            x = -6.0 - (middle - n) * step if n < middle else 6.0 + (n - middle) * step
+            model = element[name]["model"]
+            found.append((name, round(x + shift, 2), [x + shift + TRACKS[model][port] for port in ports_of(name)[:4]]))
+        return found
+
+    # the row moves until no interpolator track meets a feed from the low-pass
+    shift = next(shift / 10 for shift in range(100) if all(abs(x - feed) > 1.0 for name, x, xs in slots(shift / 10) for x in xs for feed in feeds))
+    for name, x, xs in slots(shift):
+        put(name, x, row_top - height)
+    low = min(placed[name].left for name in interpolators)
+    high = max(placed[name].right for name in interpolators)
+    for net, y in trunk_y.items():
+        rect(cell, "m4", low, y - BUS / 2, high, y + BUS / 2)
+        for name, port in pins(net, interpolators + [paths["i"][-1][0], paths["q"][-1][0]]):
+            x = placed[name].track(port)
+            square(cell, "via3", x, y, 0.095)
+            span = placed[name].span(port)
+            if name in interpolators:
+                riser(cell, x, span[1], max(trunk_y.values()) + 0.3)
+            else:
+                riser(cell, x, span[0], min(trunk_y.values()) - 0.3)
+
+    # supplies: a stub from each cell's track to its spine, the spines down to the interpolator rails
+    rails = {}
+    for n, net in enumerate(["VSS", "VDD", "VBN"]):
+        y = placed[interpolators[0]].bottom + 3.4 + PITCH * n
+        across(cell, y, [placed[name].track(port) for name, port in pins(net, interpolators)], [low, high])
+        rails[net] = y
+    reach = {}
+    for name in placed:
+        if name in interpolators or name in ("xline", "xvcm"):
+            continue
+        one = placed[name]
+        sign = -1 if one.mirror else 1
+        nets = [net_of(name, port) for port in ports_of(name) if net_of(name, port) in spines]
+        for n, net in enumerate(nets):
+            y = round((one.bottom + one.top) / 2 + PITCH * (n - len(nets) / 2), 2)
+            across(cell, y, [one.track(port) for port in ports_of(name) if net_of(name, port) == net], [sign * spines[net]])
+            reach.setdefault((net, sign), []).append(y)
+
+    # common-mode string to the spines on both sides, under the string
+    for n, net in enumerate(["VCML", "VCMT", "VDD", "VSS"]):
+        x = placed["xvcm"].track(next(port for port in ports_of("xvcm") if net_of("xvcm", port) == net))
+        y = round(placed["xvcm"].bottom - 1.0 - PITCH * n, 2)
+        riser(cell, x, placed["xvcm"].bottom, y)
+        across(cell, y, [x], [-spines[net], spines[net]])
+        for sign in (-1, 1):
+            reach.setdefault((net, sign), []).append(y)
+
+    for (net, sign), ys in reach.items():
+        x = sign * spines[net]
+        if net in rails:
+            ys = ys + [rails[net], line.y + rise + 1.0 + PITCH * ["VSS", "VDD", "VBN"].index(net)]
+        rect(cell, "m5", x - BUS / 2, min(ys) - 0.2, x + BUS / 2, max(ys) + 0.2)
+        for y in ys:
             square(cell, "via4", x, y, 0.095)
+            square(cell, "m4", x, y, 0.19)
+
+    # line taps down to both quadrature stages, the outer pair of runs for a and its complement
+    order = ["AP", "BP", "BN", "AN"]
+    for n, port in enumerate(order):
+        net = net_of("xline", port)
+        unit_name = driver[net]
+        unit_port = "OUTP" if port.endswith("P") else "OUTN"
+        x = line_track(unit_name, unit_port)
+        y = line.y + qs.top + 2.8 + 1.0 * n
+        square(cell, "via3", x, line.y + rise + 0.4, 0.095)
+        drop(cell, x, line.y + rise + 0.4, y)
+        ends = []
+        for name, qs_port in pins(net, ["xqi", "xqq"]):
+            riser(cell, placed[name].track(qs_port), placed[name].span(qs_port)[1], y)
+            ends.append(placed[name].track(qs_port))
+        across(cell, y, ends, [x])
 
     # ports
     for port in spec["ports"]:
         if port in ("INP", "INN", "DP", "DN"):
-            unit, local = ("xd0", ["INP", "INN"][port == "INN"]) if port in ("INP", "INN") else ("xd1", ["OUTP", "OUTN"][port == "DN"])
-            label(cell, "m3", port, line_x + LINE[unit].track(local), y6 + rise + 8.0)
+            name, local = ("xd0", ["INP", "INN"][port == "INN"]) if port in ("INP", "INN") else ("xd1", ["OUTP", "OUTN"][port == "DN"])
+            label(cell, "m3", port, line_track(name, local), line.y + rise + 8.0)
         elif port == "VCML":
-            label(cell, "m3", port, pin("xvcm", "VCML"), y5 + 10.0)
+            x = placed["xvcm"].track(next(one for one in ports_of("xvcm") if net_of("xvcm", one) == "VCML"))
+            label(cell, "m3", port, x, sum(placed["xvcm"].span("VCML")) / 2)
         elif port in ("VBN", "VDD", "VSS"):
-            label(cell, "m4", port, columns[port] + 1.0, rails[port][0])
+            label(cell, "m4", port, low + 1.0, rails[port])
         else:
-            name = next(one for one in interpolators if port in element[one]["nodes"])
-            local = CELLS[element[name]["model"]]["ports"][element[name]["nodes"].index(port)]
-            label(cell, "m3", port, pin(name, local), y1 + 10.0)
+            name, local = pins(port, interpolators)[0]
+            label(cell, "m3", port, placed[name].track(local), sum(placed[name].span(local)) / 2)
     return cell
 
 
 def main():
     os.makedirs("build/layout", exist_ok=True)
-    for name in ["jwl_cml_unit", "jwl_qs", "jwl_pi24", "jwl_pi22", "jwl_pi17"]:
-        amplifier(name, dummies=name.startswith("jwl_pi"))
+    amplifier("jwl_cml_unit", reach={net: "both" for net in CELLS["jwl_cml_unit"]["ports"]})
+    amplifier("jwl_qs")
+    for name in ["jwl_pi24", "jwl_pi22", "jwl_pi17"]:
+        amplifier(name, dummies=True)
     for name in ["jwl_acc", "jwl_accd", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
         network(name)
     line()
