@@ -10,6 +10,7 @@ LABEL = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 
 PITCH = 0.6  # bus and track pitch
+SPACE = 1.0  # pitch of the buses along a row of fingers, wide to keep their coupling down
 BUS = 0.29  # bus and track width
 
 TRACKS = {}  # cell: {net: x of its port track}
@@ -114,9 +115,9 @@ def row(cell, x0, y0, width, length, strips, gates):
     assert len(metal) == fingers + 1 and len(poly) == fingers, (len(metal), len(poly), fingers)
     buses = {}
 
-    # gates, one bus per net
-    for level, net in enumerate(dict.fromkeys(gates)):
-        y = y0 + width + 0.45 + PITCH * level
+    # gates, one bus per net, the nets with the most fingers nearest the row
+    for level, net in enumerate(sorted(dict.fromkeys(gates), key=lambda net: -gates.count(net))):
+        y = y0 + width + 0.45 + SPACE * level
         xs = []
         for finger, gate in enumerate(gates):
             if gate != net:
@@ -133,7 +134,7 @@ def row(cell, x0, y0, width, length, strips, gates):
 
     # sources and drains, one bus per net
     for level, net in enumerate(dict.fromkeys(strips)):
-        y = y0 - 0.45 - PITCH * level
+        y = y0 - 0.45 - SPACE * level
         xs = []
         for strip, name in enumerate(strips):
             if name != net:
@@ -149,7 +150,7 @@ def row(cell, x0, y0, width, length, strips, gates):
 
 def row_extent(width, strips, gates):
     """(depth below the row's diffusion, height above it) that its buses take."""
-    return 0.45 + PITCH * (len(set(strips)) - 1) + 0.3, width + 0.45 + PITCH * (len(set(gates)) - 1) + 0.3
+    return 0.45 + SPACE * (len(set(strips)) - 1) + 0.3, width + 0.45 + SPACE * (len(set(gates)) - 1) + 0.3
 
 
 def row_width(length, fingers):
