@@ -109,10 +109,116 @@ Pseudo-differential converter latched
    in the c2c bench never toggled. The inverter threshold does not track the input
    common mode. The structure was abandoned.
 
+Converter mirror stage slewed
+   The resistor-loaded preamplifier fed a symmetric current-mirror stage of 43 uA,
+   whose output node slewed: 425 to 710 ps of delay and 16 ps of delay sigma at tt.
+   Its private resistor and diode reference added 8 ps of sigma, and its ideal 300 mV
+   bench drive saturated the preamplifier at ss_cold, so the delay change read 0.06 ps
+   where samples stopped toggling. The bench now drives the converter from a pi24
+   interpolator fed by real driver units, and the cell was redesigned (next entries).
+
+Resistor-loaded converter stages were slow
+   Two PMOS pairs on 5 kohm loads, AC coupled and self-biased through an RC filter from
+   the second stage, took 600 ps at tt with 410 uA: the loads and the PMOS gates gave a
+   pole near 1 GHz. NMOS pairs on 3 kohm loads ahead of self-biased inverters took 390 to
+   450 ps. The self-biased inverter is a high-gain stage whose output pole lies below
+   1 GHz, so it alone delayed a 0.35 V sine by 160 to 220 ps.
+
+Self-biased inverters at ss_cold
+   AC-coupled inverters biased at their own trip point by a feedback resistor never
+   toggled at ss_cold. At 1.08 V and -40 C both devices sit near threshold at the trip
+   point, and a 1 um by 2 um inverter draws 1.8 uA there against 22 uA at tt. Inverter
+   stages now see only rail-to-rail or large, steep signals.
+
+Current-integrating output nodes
+   A replica-biased push-pull stage behind one CML stage, and a symmetric OTA behind two,
+   took 290 to 330 ps, and their delay grew by 16 to 31 ps between 1.0 and 0.7 of the
+   input. Their output nodes integrate a current that grows with the input slope, so the
+   crossing comes later for a smaller input. A gain stage ahead of the integrating node
+   reduced the change only to 20 ps, because at 1 GHz it cannot saturate the signal
+   on 100 uA. The mirror stage kept in the converter has the same fault: its delay
+   changes by 19 to 34 ps over the corners against 1 ps (c2c bench).
+
+Offset cancelled by a duty-cycle loop
+   A mirror stage ahead of the inverters balances near the diode voltage, not at the
+   inverter threshold, and without correction the output stayed low. The output and its
+   complement are now averaged and fed back to the opposite input gates, so the loop
+   holds the duty near 50 % and cancels the offset of every stage inside it, including a
+   DC offset of the interpolator. With only resistors and capacitors in the loop its gain
+   is about VDD/(pi a) for a gate amplitude a, near 4, so a duty error of 0.1 % (ff_cold)
+   to 2.5 % (ss_hot) remains. The filter capacitance was cut until the loop settled
+   within 10 ns. With an ideal sine drive this also lowered the tt delay from 258 to
+   227 ps, because the remaining 1 GHz ripple on the gates leads the input.
+
+Converter mismatch left by the passive loop
+   Over 20 mismatch samples the delay sigma was 3.35 ps at tt and 3.90 ps at ss_cold,
+   and the offset sigma 5.3 and 5.9 mV, against 1.5 ps and 1.6 mV (c2c bench). Most of
+   it is the offset of the mirror stage (4 um by 0.13 um pair, 2 um by 0.13 um mirror)
+   that the loop leaves, about a fifth at a loop gain near 4. The loop needs an
+   integrating amplifier so that its gain no longer rests on the input amplitude. The
+   same runs show an interpolator DC offset of 16.5 mV sigma at the pi24 output, which
+   the AC-coupled converter does not pass on.
+
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
    now give A and B 89 positions each.
+
+Ideal sources in the interpolator bench
+   The pi bench drove the interpolators with 0.2 V sines through 270 ohm, with
+   six cells on the inputs. It read the 22:9 cell at 21.1 deg, while in the top bench
+   at tt the 22:9 cell's output is 23.8 deg behind the 24:0 cell's. The bench now feeds all eight cells from
+   the core's own path (last limiters, coupling cell, five driver units, trunk
+   coupling and the 20 fF trunk estimates), with two converters and two flip-flops
+   on every output, and takes the stage delay from the 24:0 cell. The 22:9 cell then
+   reads 24.1 deg and the 17:17 cell 47.2 deg at tt. The trunks carry a third
+   harmonic of -27 dBc, so the weighted sums of the two cells' inputs already cross
+   25.5 and 49.7 deg behind I'. The cells then pull back by 1.3 and 2.5 deg, because
+   the 24:0 cell lags its input by more than they do, and a cell's delay through its
+   output pole depends on the waveform it passes.
+
+Hard drive at the last limiter
+   A 0.3 V differential trapezoid with 100 ps edges straight into the last limiter
+   gave trunks of 128 mV and -22.4 dBc of third harmonic, against 114.7 mV and
+   -26.7 dBc in the top bench, and the 22:9 cell read 25.8 deg. In the core the
+   limiters do not switch fully at 1 GHz: the last limiter's input is 250 mV of
+   fundamental with -19.3 dBc of third harmonic and 140 ps of 20-80 % rise. The bench
+   now drives a third limiter unit and its coupling cell with a 0.22 V trapezoid with
+   250 ps edges, which reproduces that input within 0.3 mV and 0.1 dB, and the trunks
+   within 0.4 mV and 0.5 dB.
+
+Interpolator bench did not settle
+   The drive first started at the edge of a half period. Through the coupling cells
+   that left a differential step of 12 mV on the trunks, which decayed with about
+   2.5 ns, and the 22:9 cell moved by 2.7 deg over 10 ns (0.48 deg between the last two
+   periods at 9 ns). The drive now starts in the middle of a half period, where the
+   coupling capacitors already hold their mean running charge, and the phases move by
+   under 0.05 deg a period after 6 ns. Under mismatch the units' offsets still settle
+   through the coupling cells, and after 6 ns one of 20 samples moved by 0.19 deg a
+   period, so the bench settles for 8 ns. It prints no phase if they move by more
+   than 0.2 deg.
+
+Interpolator phase spread
+   Over 20 mismatch samples at tt, each cell's phase behind the weighted sum of its
+   own inputs spreads by 1.66 to 2.24 deg (4.6 to 6.2 ps), against 0.5 deg for pairs,
+   loads and tails. The trunks carry 114 mV, a slope of 0.72 mV/ps at the crossing,
+   where the plan asked for 0.35 V. A pair of 0.6 um by 0.26 um fingers has about
+   3 mV of offset sigma, and the load resistors add about 1.7 mV referred to the
+   input, so the spread follows from the trunk amplitude. It is not fixed. Meeting
+   0.5 deg needs the offset over the slope cut by about four, for example the planned
+   three times the trunk swing with about twice the pair and load area.
+
+Interpolator tail headroom
+   The tail margin is the least VDS - VDSAT over the last period of every tail and
+   current sink in the eight cells, with VDSAT the PSP model's vdss saved in the
+   transient. For the pi24 tail at tt, vdss is 0.295 V where VGS - VTH is 0.344 V and
+   gds/gm has fallen to 0.1, so vdss marks the knee of the output curve. The tails
+   sit 0.50 V above ground at tt, and their source nodes move by only 6 mV over a
+   period at the trunk amplitude, so the crossing barely matters. The margin is
+   least at ss_hot, not at ss_cold: -5.7 mV with code 100 and -57 mV with code 111,
+   against 47 mV and -1 mV at ss_cold. At ss_hot a tail position carries 25 uA at
+   0.36 V, where vdss is 0.37 V. It is not fixed. Twice the tail width at the same
+   current would bring vdss near 0.26 V.
 
 Replica bias and mux
 --------------------
