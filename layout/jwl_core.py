@@ -674,10 +674,13 @@ def core():
             across(cell, y, [one.track(port) for port in ports_of(name) if net_of(name, port) == net], [sign * spines[net]])
             reach.setdefault((net, sign), []).append(y)
 
-    # common-mode string to the spines on both sides, under the string
+    # common-mode string to the spines on both sides, under the string and clear of the stubs
+    taken = [y for ys in reach.values() for y in ys]
+    start = next(placed["xvcm"].bottom - 1.0 - 0.1 * n for n in range(1000)
+                 if all(abs(placed["xvcm"].bottom - 1.0 - 0.1 * n - PITCH * k - y) > 0.8 for k in range(4) for y in taken))
     for n, net in enumerate(["VCML", "VCMT", "VDD", "VSS"]):
         x = placed["xvcm"].track(next(port for port in ports_of("xvcm") if net_of("xvcm", port) == net))
-        y = round(placed["xvcm"].bottom - 1.0 - PITCH * n, 2)
+        y = round(start - PITCH * n, 2)
         riser(cell, x, placed["xvcm"].bottom, y)
         across(cell, y, [x], [-spines[net], spines[net]])
         for sign in (-1, 1):
