@@ -281,3 +281,19 @@ Metal4 pads between adjacent tracks
    Via pads of 0.4 um on neighbouring 0.6 um tracks left 0.2 um of Metal4
    against the 0.21 um rule. The pads under Metal5 drops are 0.38 um, which
    still meets the minimum area of 0.144 um2.
+
+Signal nodes loaded by the floor plan
+   The first drawn core placed each kind of cell in its own row across the
+   block, so every stage reached the next on Metal4 runs of a hundred
+   micrometres or more, with drops at the block's edges. Inside the cells
+   every bus ran the full cell width and every port track the full cell
+   height, next to its complement on a 0.6 um pitch. Extracted, the line taps
+   carried 130 fF, the limiter outputs 48 fF against an estimate of 3 fF,
+   and each trunk about 400 fF, and the interpolator outputs swung only 5 to
+   9 mV. Each path is now a column under the line, every stage placed under
+   the one that drives it and joined to it by a short jog, with the
+   quadrature stages in the line's load row under the units that drive
+   them. Buses stop at their last connection, port tracks span only their
+   buses and the side on which they are reached, the coupling and low-pass
+   cells carry their P and N parts in separate bands, and the buses along a
+   row of fingers are on a 1 um pitch.
