@@ -233,8 +233,10 @@ def channel(cell, buses, ports, x, bottom, top, reach):
     and reach names the ports whose tracks go on to the top or the bottom."""
     tracks, spans = {}, {}
     nets = ports + [net for net in buses if net not in ports and len(buses[net]) > 1]
+    signal = [net in ports and net not in SUPPLIES for net in nets]
+    xt = x - PITCH
     for n, net in enumerate(nets):
-        xt = x + PITCH * n
+        xt += 2 * PITCH if signal[n] or (n and signal[n - 1]) else PITCH
         found = buses.get(net) or buses[ports[0]]
         low, high = min(bus[0] for bus in found), max(bus[0] for bus in found)
         if net in SUPPLIES or reach.get(net) in ("top", "both"):
@@ -368,9 +370,9 @@ def capacitor(cell, part, x, base, bus):
 
 
 def network(name):
-    """Resistors and MIM capacitors in bands, the P side's parts in the lower band and the N side's in the upper
-    (resistors and capacitors where there are no sides), each band over a short bus for each of its nets.
-    Parts on ports stand next to the port tracks on the right."""
+    """Resistors and MIM capacitors in two bands, the P side's parts below and the N side's above (resistors and
+    capacitors where there are no sides), with a short bus for each net between the bands. Parts on ports
+    stand next to the port tracks on the right."""
     spec = CELLS[name]
     ports = spec["ports"]
     parts = [one for one in spec["elements"] if one["model"] in ("rppd", "cap_cmim")]
@@ -388,21 +390,19 @@ def network(name):
         touched = [ports.index(net) for net in part["nodes"][:2] if net in ports and net not in SUPPLIES]
         return min(touched) if touched else len(ports)
 
-    cell = ly.create_cell(name)
-    buses, y, right = {}, 0.0, 0.0
-    tie = ptap(cell, 0, 1.0, y)
-    buses["VSS"] = [[tie, -0.1, 1.0]]
-    y = 1.2
-    for band in bands:
+    # each band in its own cell, the lower one mirrored, so that every bus lies in the middle
+    drawn = []
+    for k, band in enumerate(bands):
+        child = ly.create_cell(f"{name}_band{k}")
         order = sorted(band, key=rank)
         nets = list(dict.fromkeys(net for one in order for net in one["nodes"][:2]))
-        level = {net: y + PITCH * n for n, net in enumerate(nets)}
+        level = {net: PITCH * n for n, net in enumerate(nets)}
         found = {net: [level[net], 1e9, -1e9] for net in nets}
         base = max(level.values()) + 1.2
 
         def bus(net, x):
             found[net][1], found[net][2] = min(found[net][1], x - 0.2), max(found[net][2], x + 0.2)
-            square(cell, "via2", x, level[net], 0.095)
+            square(child, "via2", x, level[net], 0.095)
             return level[net]
 
         # right to left, the parts on ports first
@@ -411,14 +411,21 @@ def network(name):
         for part, width in zip(order, widths):
             x -= width
             draw = resistor if part["model"] == "rppd" else capacitor
-            top = max(top, draw(cell, part, x, base, bus)[1])
-        right = max(right, sum(widths) + 0.5)
-        for net, entry in found.items():
-            buses.setdefault(net, []).append(entry)
-        y = top + 0.6
+            top = max(top, draw(child, part, x, base, bus)[1])
+        drawn.append((child, found, top, sum(widths) + 0.5))
 
-    buses["VSS"][0][2] = right
-    channel(cell, buses, ports, right + 0.6, -0.3, y - 0.3, direction(ports))
+    cell = ly.create_cell(name)
+    right = max(width for child, found, top, width in drawn)
+    tie = ptap(cell, 0, 1.0, 0.0)
+    buses = {"VSS": [[tie, -0.1, right]]}
+    middle = drawn[0][2] + 1.2
+    for k, (child, found, top, width) in enumerate(drawn):
+        offset = middle if k == 0 else middle + 1.0
+        place(cell, child, 0.0, offset, mirror=k == 0)
+        for net, (y, x1, x2) in found.items():
+            buses.setdefault(net, []).append([offset - y if k == 0 else offset + y, x1, x2])
+    height = middle + 1.0 + drawn[-1][2]
+    channel(cell, buses, ports, right + 0.6, -0.3, height + 0.3, direction(ports))
     return cell
 
 
@@ -476,7 +483,7 @@ def line():
     pitch = max(unit.dbbox().width(), load.dbbox().width()) + 2.0
     chain = [one for one in spec["elements"] if one["model"] == "jwl_cml_unit"]
     loads = [one for one in spec["elements"] if one["model"] == "jwl_qs"]
-    rise = load.dbbox().height() + 8.0
+    rise = load.dbbox().height() + 12.0
     units = {one["name"]: Placed(cell, unit, pitch * n, rise) for n, one in enumerate(chain)}
     LINE.update(units, rise=rise)
     driver = {one["nodes"][2]: one["name"] for one in chain}
@@ -502,7 +509,7 @@ def line():
             ends = [here.track(["OUTP", "OUTN"][n])]
             ends += [units[other["name"]].track(["INP", "INN"][other["nodes"].index(net)]) for other in chain if net in other["nodes"][:2]]
             if len(ends) > 1:
-                across(cell, rise + 3.4 + PITCH * n, ends)
+                across(cell, rise + 3.4 + 1.5 * n, ends)
 
             # tap to its load, down on Metal5
             for other in loads:
@@ -586,15 +593,15 @@ def core():
         paths[side] = groups
 
     x0 = placed["xqi"].track(ports_of("xqi")[0])
-    gap = 3.0
-    spines = {net: x0 + 8.0 + 1.0 * n for n, net in enumerate(["VSS", "VDD", "VBN", "VCML", "VCMT"])}
+    gap = 4.5
+    spines = {net: x0 + 11.0 + 1.0 * n for n, net in enumerate(["VSS", "VDD", "VBN", "VCML", "VCMT"])}
     stubs = []
 
     def hop(upper, lower):
         """The outputs of the upper group down to the inputs of the lower one, on a Metal4 jog in the gap."""
         base = min(placed[name].bottom for name in upper)
         for n, net in enumerate(outputs(upper[0])):
-            y = base - 1.0 - 1.0 * n
+            y = base - 1.0 - 2.0 * n
             ends = []
             for name, port in pins(net, upper + lower):
                 x = placed[name].track(port)
@@ -702,7 +709,7 @@ def core():
         unit_name = driver[net]
         unit_port = "OUTP" if port.endswith("P") else "OUTN"
         x = line_track(unit_name, unit_port)
-        y = line.y + qs.top + 2.8 + 1.0 * n
+        y = line.y + qs.top + 2.8 + 2.0 * n
         square(cell, "via3", x, line.y + rise + 0.4, 0.095)
         drop(cell, x, line.y + rise + 0.4, y)
         ends = []
