@@ -132,8 +132,10 @@ def row(cell, x0, y0, width, length, strips, gates):
             xs.append(x)
         buses.setdefault(net, []).append([y, min(xs) - 0.2, max(xs) + 0.2])
 
-    # sources and drains, one bus per net
-    for level, net in enumerate(dict.fromkeys(strips)):
+    # sources and drains, one bus per net, the outputs in the middle so that each sees the same neighbours
+    nets = [net for net in dict.fromkeys(strips) if not net.startswith("OUT")]
+    half = (len(nets) + 1) // 2
+    for level, net in enumerate(nets[:half] + sorted(net for net in set(strips) if net.startswith("OUT")) + nets[half:]):
         y = y0 - 0.45 - SPACE * level
         xs = []
         for strip, name in enumerate(strips):
@@ -305,7 +307,7 @@ def amplifier(name, dummies=False, split=False, reach=None):
         x0 = (widest - row_width(length, len(gates))) / 2
         for net, found in row(cell, x0, y0, width, length, strips, gates).items():
             buses.setdefault(net, []).extend(found)
-        y = y0 + above + 0.2
+        y = y0 + above + 1.0
     pair_bus = {net: max(buses[net], key=lambda bus: bus[0]) for net in outputs}
 
     # loads
@@ -632,7 +634,7 @@ def core():
     interpolators = [name for name in element if element[name]["model"].startswith("jwl_pi")]
     step = max(ly.cell(element[name]["model"]).dbbox().width() for name in interpolators) + 3.0
     bottom = min(one.bottom for one in placed.values())
-    trunk_y = {net: bottom - 2.0 - 1.5 * n for n, net in enumerate(reversed(trunks))}
+    trunk_y = {net: bottom - 2.0 - 3.0 * n for n, net in enumerate(reversed(trunks))}
     row_top = min(trunk_y.values()) - 2.0
     height = max(ly.cell(element[name]["model"]).dbbox().top for name in interpolators)
     middle = len(interpolators) // 2
