@@ -290,10 +290,17 @@ Signal nodes loaded by the floor plan
    height, next to its complement on a 0.6 um pitch. Extracted, the line taps
    carried 130 fF, the limiter outputs 48 fF against an estimate of 3 fF,
    and each trunk about 400 fF, and the interpolator outputs swung only 5 to
-   9 mV. Each path is now a column under the line, every stage placed under
-   the one that drives it and joined to it by a short jog, with the
-   quadrature stages in the line's load row under the units that drive
-   them. Buses stop at their last connection, port tracks span only their
-   buses and the side on which they are reached, the coupling and low-pass
-   cells carry their P and N parts in separate bands, and the buses along a
-   row of fingers are on a 1 um pitch.
+   9 mV. Most of that capacitance was coupling between the two sides of a
+   pair.
+
+   Each path is now a column under the line, every stage placed under the
+   one that drives it and joined to it by a jog of a few micrometres, with
+   the quadrature stages in the line's load row under the units that drive
+   them. Buses stop at their last connection, and port tracks span only
+   their buses and the side from which they are reached. Signal tracks are
+   on twice the supply pitch, the buses along a row of fingers are on a 1 um
+   pitch with the outputs in the middle of the stack, the coupling and
+   low-pass cells carry their P and N parts in bands mirrored about their
+   buses, and the trunks are on a 3 um pitch. The limiter and low-pass nodes
+   now carry 13 to 20 fF, the line taps 53 to 59 fF, the driver outputs 60
+   to 62 fF and the trunks 158 to 175 fF.

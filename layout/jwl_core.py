@@ -265,9 +265,9 @@ def direction(ports):
     return {net: "bottom" if net.startswith("OUT") else "top" for net in ports if net not in SUPPLIES}
 
 
-def amplifier(name, dummies=False, split=False, reach=None):
+def amplifier(name, dummies=False, reach=None):
     """A resistor-loaded nmos stage: rows of fingers from the tails up, the loads above them, and a Metal3
-    track on the right for each port. split gives each tail and each pair its own row."""
+    track on the right for each port."""
     spec = CELLS[name]
     ports = spec["ports"]
     outputs = [net for net in ports if net.startswith("OUT")]
@@ -278,10 +278,9 @@ def amplifier(name, dummies=False, split=False, reach=None):
     # rows by finger size, the pair with the shortest fingers on top
     rows = {}
     for device in mos:
-        group = (device["nodes"][2] if device["nodes"][0] in outputs else device["name"]) if split else ""
-        rows.setdefault(finger_size(device) + (group,), []).append(device)
+        rows.setdefault(finger_size(device), []).append(device)
     drawn = []
-    for (width, length, group), devices in sorted(rows.items(), key=lambda item: (-item[0][1], item[0][2])):
+    for (width, length), devices in sorted(rows.items(), key=lambda item: -item[0][1]):
         if all(device["nodes"][0] in outputs for device in devices):
             shortest = length == min(key[1] for key in rows)
             end = None
@@ -597,7 +596,6 @@ def core():
     x0 = placed["xqi"].track(ports_of("xqi")[0])
     gap = 4.5
     spines = {net: x0 + 11.0 + 1.0 * n for n, net in enumerate(["VSS", "VDD", "VBN", "VCML", "VCMT"])}
-    stubs = []
 
     def hop(upper, lower):
         """The outputs of the upper group down to the inputs of the lower one, on a Metal4 jog in the gap."""
