@@ -290,8 +290,8 @@ Signal nodes loaded by the floor plan
    height, next to its complement on a 0.6 um pitch. Extracted, the line taps
    carried 130 fF, the limiter outputs 48 fF against an estimate of 3 fF,
    and each trunk about 400 fF, and the interpolator outputs swung only 5 to
-   9 mV. Most of that capacitance was coupling between the two sides of a
-   pair.
+   9 mV. Much of that capacitance was coupling between neighbouring wires,
+   often the two sides of one pair.
 
    Each path is now a column under the line, every stage placed under the
    one that drives it and joined to it by a jog of a few micrometres, with
