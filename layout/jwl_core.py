@@ -397,7 +397,7 @@ def network(name):
         child = ly.create_cell(f"{name}_band{k}")
         order = sorted(band, key=rank)
         nets = list(dict.fromkeys(net for one in order for net in one["nodes"][:2]))
-        level = {net: PITCH * n for n, net in enumerate(nets)}
+        level = {net: SPACE * n for n, net in enumerate(nets)}
         found = {net: [level[net], 1e9, -1e9] for net in nets}
         base = max(level.values()) + 1.2
 
