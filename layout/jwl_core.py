@@ -507,10 +507,15 @@ def line():
     for one in chain:
         here = units[one["name"]]
         for n, net in enumerate(one["nodes"][2:4]):
+            y = rise + 3.4 + 1.5 * n
             ends = [here.track(["OUTP", "OUTN"][n])]
-            ends += [units[other["name"]].track(["INP", "INN"][other["nodes"].index(net)]) for other in chain if net in other["nodes"][:2]]
+            for other in chain:
+                if net in other["nodes"][:2]:
+                    port = ["INP", "INN"][other["nodes"].index(net)]
+                    riser(cell, units[other["name"]].track(port), y, units[other["name"]].span(port)[0])
+                    ends.append(units[other["name"]].track(port))
             if len(ends) > 1:
-                across(cell, rise + 3.4 + 1.5 * n, ends)
+                across(cell, y, ends)
 
             # tap to its load, down on Metal5
             for other in loads:
@@ -529,7 +534,7 @@ def line():
             if port in one["nodes"]:
                 here = units[one["name"]]
                 local = CELLS["jwl_cml_unit"]["ports"][one["nodes"].index(port)]
-                label(cell, "m3", port, here.track(local), rise + 0.5 * unit.dbbox().height())
+                label(cell, "m3", port, here.track(local), sum(here.span(local)) / 2)
                 break
     return cell
 
@@ -722,7 +727,7 @@ def core():
     for port in spec["ports"]:
         if port in ("INP", "INN", "DP", "DN"):
             name, local = ("xd0", ["INP", "INN"][port == "INN"]) if port in ("INP", "INN") else ("xd1", ["OUTP", "OUTN"][port == "DN"])
-            label(cell, "m3", port, line_track(name, local), line.y + rise + 8.0)
+            label(cell, "m3", port, line_track(name, local), line.y + sum(LINE[name].span(local)) / 2)
         elif port == "VCML":
             x = placed["xvcm"].track(next(one for one in ports_of("xvcm") if net_of("xvcm", one) == "VCML"))
             label(cell, "m3", port, x, sum(placed["xvcm"].span("VCML")) / 2)
@@ -736,8 +741,8 @@ def core():
 
 def main():
     os.makedirs("build/layout", exist_ok=True)
-    amplifier("jwl_cml_unit", reach={net: "both" for net in CELLS["jwl_cml_unit"]["ports"]})
-    amplifier("jwl_qs")
+    for name in ["jwl_cml_unit", "jwl_qs"]:
+        amplifier(name)
     for name in ["jwl_pi24", "jwl_pi22", "jwl_pi17"]:
         amplifier(name, dummies=True)
     for name in ["jwl_acc", "jwl_accd", "jwl_lpf", "jwl_lpfd", "jwl_vcm"]:
