@@ -302,5 +302,4 @@ Signal nodes loaded by the floor plan
    networks are on a 1 um pitch with the outputs in the middle of the stack,
    the coupling and low-pass cells carry their P and N parts in bands
    mirrored about their buses, and the trunks are on a 3 um pitch. The
-   limiter and low-pass nodes now carry 13 to 18 fF, the line taps 53 to 59
-   fF, the driver outputs 60 to 62 fF and the trunks 154 to 171 fF.
+   limiter and low-pass nodes XX
