@@ -302,4 +302,5 @@ Signal nodes loaded by the floor plan
    networks are on a 1 um pitch with the outputs in the middle of the stack,
    the coupling and low-pass cells carry their P and N parts in bands
    mirrored about their buses, and the trunks are on a 3 um pitch. The
-   limiter and low-pass nodes XX
+   limiter and low-pass nodes now carry 11 to 16 fF, the line taps 51 to 56
+   fF, the driver outputs 51 to 54 fF and the trunks 154 to 171 fF.
