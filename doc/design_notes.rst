@@ -304,3 +304,12 @@ Signal nodes loaded by the floor plan
    mirrored about their buses, and the trunks are on a 3 um pitch. The
    limiter and low-pass nodes now carry 11 to 16 fF, the line taps 51 to 56
    fF, the driver outputs 51 to 54 fF and the trunks 154 to 171 fF.
+
+   The extracted core still gives no settled phase in the core testbench at
+   tt. The line nodes carry 41 to 56 fF, set mostly by the quadrature
+   stages' input buses across their 68-finger row and by the 48 um unit
+   pitch that the quadrature stage's width sets, so the extracted line puts
+   about 156 deg between a and b at 1 GHz. The quadrature stage then gives
+   133 mV on I against 625 mV on Q, and the four limiters, sized for a 1.73:1
+   ratio, never switch the I path fully. A narrower quadrature stage and
+   load, or a line that is trimmed or locked, must come next.
