@@ -310,6 +310,6 @@ Signal nodes loaded by the floor plan
    stages' input buses across their 68-finger row and by the 48 um unit
    pitch that the quadrature stage's width sets, so the extracted line puts
    about 156 deg between a and b at 1 GHz. The quadrature stage then gives
-   133 mV on I against 625 mV on Q, and the four limiters, sized for a 1.73:1
-   ratio, never switch the I path fully. A narrower quadrature stage and
-   load, or a line that is trimmed or locked, must come next.
+   133 mV on I against 625 mV on Q, and the limiter chain, meant for a ratio
+   near 1.73:1, never switches the I path fully. A narrower quadrature stage
+   and load, or a line that is trimmed or locked, must come next.
