@@ -162,20 +162,16 @@ Loop gain taken from the closed loop
    replica half-unit restores the gate's load on VBN, and the mux, the core and the 17
    converters hang on VBN as in jwl_top.
 
-Start-up bench on one unit
-   The start-up bench held the replica bias, one unit and one converter with a lumped
-   capacitor on VBN, and ramped the clock at the final supply. It now starts jwl_top
-   with the top bench's output loads, the flip-flops on their own supply, from a 20 ns
-   supply ramp, with the 50 ohm clock source on the same supply and running from the
-   start. measure/startup.py takes the later of the time at which VBN stays within 1 %
-   of its final value and the time from which every phase against OUT0 stays within
-   0.5 deg, and rejects a run in which either still drifts over the last ten periods.
-
-Start-up run time of the whole macro
-   The whole macro costs 2.5 to 4.5 s of CPU for each simulated nanosecond, nearly alike
-   over the run because the running clock keeps the step small. With a 10 ps step and
-   reltol 1e-4, 400 ns ran past the 30 minute time-out at tt. A 20 ps step, reltol 1e-3
-   and a 360 ns stop take 15 to 23 min at each corner.
+Whole-macro start-up bench
+   A start-up bench of jwl_top from a 20 ns supply ramp, with the clock source on the
+   same supply and the top bench's loads, gave 93 ns at tt, 120 ns at ss_cold and 187 ns
+   at ss_hot. It costs 2.5 to 4.5 s of CPU for each simulated nanosecond, so it ran with
+   reltol 1e-3, a 20 ps step and a 360 ns stop, 9 to 16 min of CPU at each corner. At
+   ff_cold its phases wandered by 0.1 to 0.4 deg between 150 and 360 ns without a trend,
+   and its own test of 0.1 deg over the last ten periods rejected the run. The wander is
+   of the size that this step and tolerance leave on a phase, so the bench needs a finer
+   step, which CI cannot carry at every corner. The former bench of the bias, one unit and
+   one converter is kept for the start-up row until then.
 
 Run-time list counted other runs
    tools/cputime.py listed every ngspice process on the machine, so a simulation started
@@ -279,6 +275,14 @@ Extracted candidate core
    wiring added 100 fF to the first low-pass output (its own capacitors are 54 fF), 48 fF
    to each limiter output (3 fF estimated), 130 fF to each line tap and 370 to 430 fF to
    the trunks, unequal on P and N. The floor plan ran the paths across the whole block.
+   A second floor plan, with each path as a column of stages joined by short jogs under
+   the line, brought the limiter and low-pass nodes to 11 to 16 fF, the driver outputs
+   to 51 to 54 fF and the trunks to 154 to 171 fF, still 6 to 11 % apart on P and N.
+   The line taps kept 51 to 56 fF, because the quadrature cells set a 48 um unit pitch,
+   and the extracted line then put about 156 deg between A and B at 1 GHz. The
+   quadrature stage gave I 133 mV against 625 mV on Q, the limiters never limited I,
+   and no phase settled (core bench at tt, 797 s of CPU). Both floor plans had zero DRC
+   errors and an LVS match.
 
 Why the candidate was not adopted
    On the schematic with five limiters and 10 kohm coupling resistors it met the limiter

@@ -59,7 +59,9 @@ of about 16 ps under mismatch (c2c bench), which this first cut does not address
 
 ## Running
 
-The main job runs the whole circuit at typical and prints the sixteen phases and the steps:
+The main job runs the whole circuit once at typical (tt, 1.0 GHz, 50 % input duty) and
+prints the sixteen phases and the steps. It exits 0 when the run worked, whatever the
+figures:
 
     make top
 
@@ -75,10 +77,17 @@ calls this:
 | signoff | the project's sign-off command; it runs every bench at every corner and judges the figures. Only SIGNOFF PASS on its last line is signed off |
 | ngspice 45 | every bench, with the IHP SG13G2 PDK under $PDK_ROOT |
 | Icarus Verilog | the test-mode counter inside the tmode bench, through d_cosim |
-| python3 with numpy and pytest | measure/phase.py and its tests |
+| python3 with numpy and pytest | measure/phase.py, the tools and their tests |
+
+`make tmode-constants` runs the tmode bench at typical and writes the ring constants to
+benches/tmode_constants.inc, which the bench includes at every corner.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet (the
-phase-error model, the counter's bench, reset test and flow, the drawn core, the datasheet
-and the planted faults). Design failures met so far are in doc/design_notes.rst.
+signoff/pending lists every row that is not met and every part that is not built yet: the
+mismatch row and the rows of the review of the first cut that need the ac-coupled paths
+and a new converter, the phase-error model, the counter's bench, reset test and flow, the
+drawn core, the datasheet and three planted faults. An ac-coupled candidate of the core
+was built and measured but not adopted, because it missed corner rows that this circuit
+meets. Its three recorded attempts at the mismatch row, and every other design failure,
+are in doc/design_notes.rst.
