@@ -35,10 +35,11 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 ## Results
 
 All figures come from the schematic with estimated wire loads, in the `signoff run` of
-`.ci/run` on a clean clone of the commit that added this table (2026-12-22). The typical
-column is tt, 1.2 V, 27 °C and 1.0 GHz. The worst column is the worst of tt, ss_cold, ss_hot
-and ff_cold at 0.9, 1.0 and 1.1 GHz, where the row is judged at every corner. The extracted
-core is not drawn yet.
+`.ci/run` on a clean clone of commit c5929b6 (2026-12-23, 1201 s of wall time on 8
+cores). The typical column is tt, 1.2 V, 27 °C and 1.0 GHz. The worst column is the worst
+of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and 1.1 GHz, where the row is judged at
+every corner. The core is not drawn in this release, so no figure comes from an extracted
+layout.
 
 | figure | limit | typical | worst | bench |
 |---|---|---|---|---|
@@ -47,15 +48,16 @@ core is not drawn yet.
 | RMS step error | 2° | 0.43° | 1.35° (ff_cold, 0.9 GHz) | top |
 | INL | 6° | 0.57° | 2.09° (ff_cold, 0.9 GHz) | top |
 | 3-sigma step error, 20 mismatch samples | 6° | missed, far over (see below) | | top |
-| duty-cycle deviation | 4 % | 1.50 % | 3.08 % (ss_cold, 1.1 GHz) | top |
-| supply power at 1.2 V, 27 °C, 1.0 GHz | 28 mW | 24.0 mW | | top |
-| test-mode delay error | 8 % | 0.22 % (CODE 193) | 1.38 % (ff_cold) | tmode |
-| bias loop phase margin | 60° | 82.1° | 78.6° (ff_cold) | loop |
+| duty-cycle deviation | 4 % | 1.49 % | 3.08 % (ss_cold, 1.1 GHz) | top |
+| supply power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops excluded | 28 mW | 23.7 mW | | top |
+| test-mode delay error | 8 % | 0.25 % (CODE 193) | 1.35 % (ff_cold) | tmode |
+| bias loop phase margin, whole macro on VBN | 60° | 84.4° | 82.2° (ff_cold) | loop |
 | start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup |
 
 The mismatch row is missed by a wide margin. Of the 20 samples, 2 gave no settled output,
-and the others gave maximum steps of 14 to 44°. The converter's delay varies with a sigma
-of about 16 ps under mismatch (c2c bench), which this first cut does not address.
+and the other 18 gave maximum steps of 14.3 to 43.8° (mean plus three sigma about 46°).
+The duty error of I' and Q' has a sigma of 11.4° under mismatch, and the converter's delay
+a sigma of 21.7 ps (c2c bench), which this circuit does not address.
 
 ## Running
 
