@@ -70,7 +70,9 @@ cl2 outb 0 20f
 .save v(p0p) v(p0n) v(out) i(vdut)
 
 * delays run from the crossing of the input with its own mean, which is zero without
-* mismatch: the converter is AC coupled and does not see a DC offset of the interpolator.
+* mismatch. Under mismatch the interpolator's dc offset moves the converter's crossing
+* away from that mean, so the delay and offset figures here hold the interpolator's offset
+* as well as the converter's own.
 * offset_mv is the input-referred shift of the crossing, half the difference of the
 * rising and falling delays times the input slope.
 * the drivers compress, so the 0.7 case takes three more runs: 0.7 of the drive, then

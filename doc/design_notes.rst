@@ -159,8 +159,9 @@ Loop gain taken from the closed loop
    about 68 unit-tail equivalents. The replica tail gate now has its own port, VBNR,
    which jwl_top ties to VBN. The bench breaks the loop there with a 1 MH inductor and
    injects through 1 F, which is exact because only a gate loads that node. A copy of the
-   replica half-unit restores the gate's load on VBN, and the mux, the core and the 17
-   converters hang on VBN as in jwl_top.
+   replica half-unit restores the gate's load on VBN, and the mux and the core hang on
+   VBN as in jwl_top. The converters are in the bench as the interpolators' load; they
+   bias themselves and take nothing from VBN.
 
 Whole-macro start-up bench
    A start-up bench of jwl_top from a 20 ns supply ramp, with the clock source on the
