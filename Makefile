@@ -1,10 +1,11 @@
 CONFIG := signoff/jewel.toml
+CORE_CONFIG := signoff/jewel_core.toml
 PDK_ROOT ?= /opt/pdk
 FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff rtl tmode-constants clean
+.PHONY: top test pytest signoff rtl layout layout-png tmode-constants clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -24,10 +25,21 @@ test: rtl pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 rtl: build/rtl/jwl_tm_counter.vvp
+
+# core layout, and its LVS schematic: the cells without the wire estimates that extraction replaces
+layout:
+	mkdir -p build/layout/schematic
+	for file in cells/*.spice; do sed '/cparasitic/d' $$file > build/layout/schematic/$${file#cells/}; done
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/jwl_core.py
+
+# layout picture for the datasheet
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
 
 include rtl/counter.mk
 

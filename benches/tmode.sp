@@ -61,7 +61,7 @@ let vl = v(lp) - v(ln)
 * unit delay on the line, from the 1 ghz lead-in
 meas tran ta when va=0 rise=1 td=6n
 meas tran tb when vb=0 rise=1 td=$&ta
-let td_line_ps = 1e12*(tb - ta)/4
+let td_line_ps = 1e12*(tb - ta)/3
 
 * ring period and mux delay, in the middle of the window
 meas tran tr1 when vd=0 rise=1 td=100n
@@ -70,7 +70,7 @@ let ring_period_ps = 1e12*(tr2 - tr1)/10
 meas tran tm1 when vd=0 fall=1 td=100n
 meas tran tm2 when vl=0 rise=1 td=$&tm1
 let mux_delay_ps = 1e12*(tm2 - tm1)
-let td_ring_ps = (ring_period_ps/2 - mux_delay_ps)/7
+let td_ring_ps = (ring_period_ps/2 - mux_delay_ps)/6
 
 * ring amplitude at the start and the end of the window
 meas tran amp_start pp vd from=24n to=30n
@@ -81,7 +81,7 @@ let ring_amp_change_pct = 100*abs(amp_end - amp_start)/amp_start
 meas tran t_valid when v(valid)=0.6 rise=1
 let bits = (512*v(c9) + 256*v(c8) + 128*v(c7) + 64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/supply
 meas tran code find bits at=$&t_valid
-let td_code_ps = ratio*(1e12*200e-9/code/2 - tfixed*1e12)/7
+let td_code_ps = ratio*(1e12*200e-9/code/2 - tfixed*1e12)/6
 let delay_err_pct = 100*abs(td_code_ps - td_line_ps)/td_line_ps
 print td_line_ps td_ring_ps mux_delay_ps ring_period_ps ring_amp_change_pct code td_code_ps delay_err_pct
 .endc

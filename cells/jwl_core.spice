@@ -50,9 +50,19 @@ xp5 QDP QDN IDN IDP P5P P5N VBN VDD VSS jwl_pi22
 xp6 QDP QDN IDN IDP P6P P6N VBN VDD VSS jwl_pi17
 xp7 IDN IDP QDP QDN P7P P7N VBN VDD VSS jwl_pi22
 
-* trunks of i' and q', estimated for equal 150 um runs
-xcwip IDP VSS cparasitic c=20f
-xcwin IDN VSS cparasitic c=20f
-xcwqp QDP VSS cparasitic c=20f
-xcwqn QDN VSS cparasitic c=20f
+* wiring from the drawn core's extraction
+xcwip IDP VSS cparasitic c=100f
+xcwin IDN VSS cparasitic c=100f
+xccit IDP IDN cparasitic c=33f
+xcwqp QDP VSS cparasitic c=100f
+xcwqn QDN VSS cparasitic c=100f
+xccqt QDP QDN cparasitic c=33f
+xcwdip I4P VSS cparasitic c=25f
+xcwdin I4N VSS cparasitic c=25f
+xcwdqp Q4P VSS cparasitic c=25f
+xcwdqn Q4N VSS cparasitic c=25f
+xcwsip IP VSS cparasitic c=4f
+xcwsin IN VSS cparasitic c=4f
+xcwsqp QP VSS cparasitic c=4f
+xcwsqn QN VSS cparasitic c=4f
 .ends jwl_core

@@ -15,7 +15,7 @@ xmb1 OUTN BP TB VSS sg13_lv_nmos w=5.1u l=0.13u ng=17 as=1.01p ad=1.01p ps=12.2u
 xmb2 OUTP BN TB VSS sg13_lv_nmos w=5.1u l=0.13u ng=17 as=1.01p ad=1.01p ps=12.2u pd=12.2u
 xmtb TB VBN VSS VSS sg13_lv_nmos w=11.9u l=0.5u ng=17 as=2.37p ad=2.37p ps=19.4u pd=19.4u
 
-* wiring to the converter pair, estimated
-xcwp OUTP VSS cparasitic c=5f
-xcwn OUTN VSS cparasitic c=5f
+* output wiring, from the drawn core's extraction
+xcwp OUTP VSS cparasitic c=16f
+xcwn OUTN VSS cparasitic c=16f
 .ends jwl_pi17

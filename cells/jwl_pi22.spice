@@ -20,7 +20,7 @@ xmd1 OUTN VDD TD VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.6
 xmd2 OUTP VDD TD VSS sg13_lv_nmos w=0.9u l=0.13u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u
 xmtd TD VBN VSS VSS sg13_lv_nmos w=2.1u l=0.5u ng=3 as=0.504p ad=0.504p ps=4.24u pd=4.24u
 
-* wiring to the converter pair, estimated
-xcwp OUTP VSS cparasitic c=5f
-xcwn OUTN VSS cparasitic c=5f
+* output wiring, from the drawn core's extraction
+xcwp OUTP VSS cparasitic c=16f
+xcwn OUTN VSS cparasitic c=16f
 .ends jwl_pi22

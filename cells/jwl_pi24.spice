@@ -18,7 +18,7 @@ xmd1 OUTN VDD TD VSS sg13_lv_nmos w=3u l=0.13u ng=10 as=0.66p ad=0.57p ps=8u pd=
 xmd2 OUTP VDD TD VSS sg13_lv_nmos w=3u l=0.13u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
 xmtd TD VBN VSS VSS sg13_lv_nmos w=7u l=0.5u ng=10 as=1.54p ad=1.33p ps=12.8u pd=10.8u
 
-* wiring to the converter pair, estimated
-xcwp OUTP VSS cparasitic c=5f
-xcwn OUTN VSS cparasitic c=5f
+* output wiring, from the drawn core's extraction
+xcwp OUTP VSS cparasitic c=16f
+xcwn OUTN VSS cparasitic c=16f
 .ends jwl_pi24

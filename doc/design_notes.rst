@@ -194,6 +194,32 @@ Converter bench on ideal sines
    trunks come from five driver units each, with all eight interpolators on the trunks
    and two converters on the output.
 
+Drawn core
+----------
+
+Drawn line taps carried five times their estimate
+   The first cut's core was drawn by layout/jwl_core.py with D0, BUF, U1 to U4 and D1 in
+   one row and each tap's load cell under its unit. It had zero DRC errors and an LVS
+   match, but on its extracted netlist the line put 153 deg between A and B at tt and
+   159 deg at ss_hot (core bench, 1.0 GHz), against 83 deg on the schematic without wire
+   estimates. Each tap carried about 33 fF of wiring against the 4 fF estimated, and
+   10 fF of it lay between the tap's two halves, which loads the unit twice. The
+   interpolator-input wiring of the load cells is most of it: 12 to 14 fF for each input
+   of a jwl_pi17, about as much as the gates. At ss_hot only 8 outputs were in their slot
+   and the core step error was 12.5 deg. Drawing the interpolator cells in two rows
+   halved their width but left the taps at 33 fF. The line now has three units from A
+   to B, and the cells carry the extracted tap, trunk and output loads as their
+   estimates. The extracted line then gives 110 deg at tt, 116.5 deg at ss_hot and
+   104 deg at ff_cold, and the core step error is 2.26, 3.01 and 2.18 deg.
+
+Separated signal halves came out unbalanced
+   Every cell's tracks and buses were ordered with the true halves on one side of the
+   supplies and the complements on the other, to cut the coupling between the halves of
+   a tap from 11.6 fF. It fell to 3.6 fF, but the halves then differed by 7 fF on every
+   tap and by 36 fF on the Q' trunk (124 against 160 fF), and the extracted core at tt
+   gave a 12.3 % duty error with 4 outputs in their slot. The order with the halves side
+   by side, which keeps them within 1 to 7 fF of each other, was restored.
+
 Ac-coupled candidate core
 -------------------------
 

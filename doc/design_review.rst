@@ -38,7 +38,7 @@ ss_cold, ss_hot and ff_cold.
    * - DR3
      - I and Q cross 90° apart only if B is a delayed copy of A.
      - blocks step_error, rms_error, inl
-     - D0 drives BUF as U3 drives U4, and every tap carries the same interpolator-input
+     - D0 drives BUF as U2 drives U3, and every tap carries the same interpolator-input
        load. The waveform-shape part is DR11.
      - Row quadrature (quad bench, 0.8 to 1.2 GHz).
      - Open with DR11. 89.65 deg at tt and 1.0 GHz.

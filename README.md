@@ -12,9 +12,9 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 ## Block diagram
 
 ```
- CLKP/N ─► TMUX ─► D0 ─► BUF ─A─► U1 ─► U2 ─► U3 ─► U4 ─B─► D1 ─┬─► C2C ─► RCLK ─► counter ─► CODE
- (50 Ω)     ▲                                                      │
-            └──────────────── test ring (TEST = 1) ───────────────┘
+ CLKP/N ─► TMUX ─► D0 ─► BUF ─A─► U1 ─► U2 ─► U3 ─B─► D1 ─┬─► C2C ─► RCLK ─► counter ─► CODE
+ (50 Ω)     ▲                                               │
+            └──────────── test ring (TEST = 1) ─────────────┘
  A, B ─► I = A + B, Q = B − A                    (two 17:17 interpolators)
  I ─► LPF ─► LIM ×4 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
  I', Q', −I', −Q' ─► 8 interpolators, 0 to 157.5° behind I' ─► 2 × C2C each ─► OUT[k], OUT[k+8]
