@@ -12,14 +12,20 @@ xu2 T1P T1N T2P T2N VBN VDD VSS jwl_cml_unit
 xu3 T2P T2N BP BN VBN VDD VSS jwl_cml_unit
 xd1 BP BN DP DN VBN VDD VSS jwl_cml_unit
 
-* d0, t1 and t2 carry the same interpolator-input load as a and b: two
-* 17-finger pairs, biased so that their miller capacitance matches the active ones
+* the input, d0, t1 and t2 carry the same interpolator-input load as a and b: two
+* 17-finger pairs, biased so that their miller capacitance matches the active ones.
+* on the input it holds the mux output to the line's own amplitude, which a and b
+* would otherwise still approach at 1.1 GHz
+xli INP INN INP INN LIP LIN VBN VDD VSS jwl_pi17
 xl0 D0P D0N D0P D0N L0P L0N VBN VDD VSS jwl_pi17
 xl1 T1P T1N T1P T1N L1P L1N VBN VDD VSS jwl_pi17
 xl2 T2P T2N T2P T2N L2P L2N VBN VDD VSS jwl_pi17
 
 * tap wiring from the drawn core's extraction: to ground, and between the two
 * halves of each tap, which loads the unit twice
+xcwip INP VSS cparasitic c=20f
+xcwin INN VSS cparasitic c=20f
+xcci INP INN cparasitic c=10f
 xcw0p D0P VSS cparasitic c=20f
 xcw0n D0N VSS cparasitic c=20f
 xcc0 D0P D0N cparasitic c=10f

@@ -212,6 +212,17 @@ Drawn line taps carried five times their estimate
    estimates. The extracted line then gives 110 deg at tt, 116.5 deg at ss_hot and
    104 deg at ff_cold, and the core step error is 2.26, 3.01 and 2.18 deg.
 
+Line amplitude fell along the drawn line
+   With the extracted loads the units no longer limit fully at 1.1 GHz, and the
+   amplitude still fell along the line from the mux output, which the rail-to-rail clock
+   drives harder. Against A it was 1.35 at the mux output, 1.09 at D0, 0.967 at T1,
+   0.954 at T2 and 0.944 at B, at ss_hot and 1.1 GHz (top bench, schematic with the
+   extracted loads), under the 0.95 of line_amplitude. An unloaded unit ahead of D0
+   changed nothing (0.942), a unit with a tap load gave 0.975, and the
+   interpolator-input load on the line input itself gave 0.992 for 0.75 mA more. The
+   load on the input was kept. The I-Q separation at that point moved from 90.2 to
+   87.7 deg and the maximum step from 1.64 to 2.55 deg.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of

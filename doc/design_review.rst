@@ -102,11 +102,13 @@ ss_cold, ss_hot and ff_cold.
      - step_error and rms_error are specified on the extracted core but pass on the
        schematic core.
      - blocks a release
-     - The top runs for these rows will instantiate the extracted core once it is drawn.
-     - Pending item layout.
-     - Not built yet: listed. The candidate core was drawn to zero DRC errors and an LVS
-       match, but its extracted netlist carried far more wiring than the estimates and
-       did not pass a signal (design notes).
+     - layout/jwl_core.py draws the core. signoff/jewel_core.toml holds it to zero DRC
+       errors, an LVS match and core_step_error on its extracted netlist at every corner,
+       and the cells carry the extracted wire loads as their estimates.
+     - Core bench (jewel_core.toml); pending item layout.
+     - Open, listed. The top rows still run the schematic core with the extracted loads,
+       because an extracted top run takes about 2.4 times the CPU of a schematic one
+       (341 s against about 140 s at tt) and CI could not carry all 48 of them.
 
 Review of the first cut
 -----------------------

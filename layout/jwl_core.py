@@ -273,7 +273,7 @@ def direction(ports):
 
 def amplifier(name, dummies=False, reach=None):
     """A resistor-loaded nmos stage: rows of fingers from the tails up, the loads above them, and a Metal3
-    track on the right for each port."""
+    track over the rows for each port."""
     spec = CELLS[name]
     ports = spec["ports"]
     outputs = [net for net in ports if net.startswith("OUT")]
@@ -521,8 +521,11 @@ def line():
     driver = {one["nodes"][2]: one["name"] for one in chain}
     tied = {}
     for one in loads:
-        source = units[driver[one["nodes"][0]]]
-        tied[one["name"]] = Placed(cell, load, source.x + unit.dbbox().center().x - load.dbbox().center().x, 0.0)
+        if one["nodes"][0] in driver:
+            x = units[driver[one["nodes"][0]]].x
+        else:
+            x = -pitch
+        tied[one["name"]] = Placed(cell, load, x + unit.dbbox().center().x - load.dbbox().center().x, 0.0)
         tied[one["name"]].name = one["name"]
 
     # supplies, one rail each along both rows
@@ -558,6 +561,22 @@ def line():
                     for port in ports:
                         riser(cell, tied[other["name"]].track(port), tied[other["name"]].span(port)[1], y)
                     across(cell, y, [tied[other["name"]].track(port) for port in ports], [x])
+
+    # the line input's load, left of D0, from the top of D0's input tracks
+    first = units[chain[0]["name"]]
+    for other in loads:
+        if other["nodes"][0] in driver:
+            continue
+        for n, net in enumerate(other["nodes"][:2]):
+            local = ["INP", "INN"][chain[0]["nodes"].index(net)]
+            ports = [port for port, node in zip(CELLS["jwl_pi17"]["ports"], other["nodes"]) if node == net]
+            x = tied[other["name"]].track(ports[0])
+            high, low = first.span(local)[1] - 1.0 - 1.5 * n, load.dbbox().top + 1.0 + 2.0 * n
+            across(cell, high, [first.track(local)], [x])
+            drop(cell, x, high, low)
+            for port in ports:
+                riser(cell, tied[other["name"]].track(port), tied[other["name"]].span(port)[1], low)
+            across(cell, low, [tied[other["name"]].track(port) for port in ports], [x])
 
     # ports
     for port in spec["ports"]:
