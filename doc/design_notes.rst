@@ -109,6 +109,54 @@ Pseudo-differential converter latched
    in the c2c bench never toggled. The inverter threshold does not track the input
    common mode. The structure was abandoned.
 
+Attempt 1, ac-coupled gain stages and a self-biased inverter
+   This candidate for FC1 coupled the interpolator output through 54 fF onto gates biased
+   from the output common mode through 7 kohm, which blocks the interpolator's dc offset
+   and gives about 50 ps of phase lead. Two resistor-loaded stages followed, then a
+   coupling capacitor onto a self-biased inverter, whose feedback ran through an RC filter
+   so that its own output did not reach its input at 1 GHz, and the output inverter. The
+   c2c bench at tt gave 278 ps, 1.76 % duty error, 18.7 ps of delay change and 291 uA
+   against 240 uA for the first converter. The second stage left the inverter only about
+   0.36 V peak to peak, and an inverter driven that close to its threshold is slow (its
+   output crossed about 150 ps after its input in a deck of the same cell on a 1 kohm
+   source), while its output node integrates a current set by the input slope. It was
+   dropped.
+
+Attempt 2, PMOS stage into an NMOS mirror
+   The inverter of attempt 1 was replaced by a PMOS pair whose gates were coupled from
+   the second stage and biased from a diode replica. One drain drove the output node and
+   the other drove it through an NMOS mirror. At tt it took 341 ps with 19.0 ps of delay
+   change and 336 uA. The output node is still slewed through the mirror, whose diode node
+   discharges while its PMOS is off, and with an ideal limited drive the edge that passes
+   the mirror came about 120 ps after the other. The structure was dropped.
+
+Attempt 3, complementary stage with coupled PMOS loads
+   One resistor-loaded stage behind the same input coupling drove an NMOS pair whose PMOS
+   loads had their gates coupled from the same side through 13.5 fF and held at the
+   output's average through 180 kohm, so that pull-up and pull-down currents balance at the
+   differential crossing and the output sits near the inverter threshold. The c2c bench
+   gave 268 ps, 1.48 % duty error, 20.2 ps of delay change and 217 uA at tt, and 468 ps,
+   13.6 % and 44.9 ps at ss_cold. Over 20 samples at tt the delay sigma was 4.26 ps, the
+   offset sigma 5.44 mV and the duty error 0.39 to 2.72 %. The same run gives the
+   interpolator output a dc offset sigma of 16.5 mV, which the coupling removes. The top
+   bench at tt and 1.0 GHz gave 16 phases, a maximum step of 1.10 deg, an RMS error of
+   0.59 deg, an INL of 0.71 deg, 1.99 % duty error and 23.31 mW, against 0.71 deg,
+   0.43 deg, 0.57 deg, 1.49 % and 23.69 mW with the first converter, so it was not adopted.
+
+Why the first converter stays
+   Every candidate lost to the first converter on delay change, because the first stage
+   that limits sees an input slope that scales with the amplitude. To switch within about
+   30 ps and keep its threshold mismatch under 0.5 ps, the first CMOS gate needs about
+   0.4 V of swing and 10 mV/ps. A resistor-loaded stage gives that with an RC of about
+   25 ps at 0.6 V, about 140 uA on the few femtofarads of an inverter input, and two or
+   three such stages are needed to turn the 1.8 mV/ps input into a hard-limited edge. That
+   is more than the about 255 uA that the power budget leaves each of the 17 converters.
+   The first converter meets its delay change at tt because its mirror stage slews slowly
+   behind a limited preamplifier. Note that the two output inverters alone, driven by an
+   ideal rail-to-rail edge, showed about 1.6 ps of delay sigma over 16 samples at minimum
+   length and 1.5 ps at 0.2 to 0.25 um, so the output stages take most of the 1.5 ps that
+   converter_delay_mismatch allows.
+
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells

@@ -134,7 +134,9 @@ doc/design_notes.rst, which was built and measured but not adopted.
      - blocks step_error_mismatch, duty_cycle
      - A converter with a duty-cycle loop around an ac-coupled mirror stage was built:
        206 ps at tt, 3.35 ps of delay sigma, 5.3 mV of offset sigma, 19 to 34 ps of delay
-       change. It was not adopted (see the design notes).
+       change. Three later candidates with resistor-loaded stages ahead of the CMOS stage
+       took 268 to 341 ps and changed by 18.7 to 20.2 ps at tt; none was adopted (see the
+       design notes).
      - c2c bench over 20 samples; rows converter_delay_typical, converter_delay_corners,
        converter_delay_mismatch, converter_duty, converter_toggles.
      - Open. The macro keeps the first converter; the rows are listed.
