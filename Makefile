@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff rtl layout layout-png tmode-constants clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout layout-png tmode-constants clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -25,8 +25,13 @@ test: rtl pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+# the macro and the drawn core in parallel (make -j2)
+signoff: signoff-macro signoff-core
+
+signoff-macro: layout
 	signoff run $(CONFIG)
+
+signoff-core: layout
 	signoff run $(CORE_CONFIG)
 
 rtl: build/rtl/jwl_tm_counter.vvp

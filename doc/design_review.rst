@@ -107,8 +107,9 @@ ss_cold, ss_hot and ff_cold.
        and the cells carry the extracted wire loads as their estimates.
      - Core bench (jewel_core.toml); pending item layout.
      - Open, listed. The top rows still run the schematic core with the extracted loads,
-       because an extracted top run takes about 2.4 times the CPU of a schematic one
-       (341 s against about 140 s at tt) and CI could not carry all 48 of them.
+       because an extracted top run took 340 s of CPU at tt against about 92 s for the
+       schematic, and CI could not carry all 48 of them. That run gave 16 phases, a
+       1.71 deg maximum step and 0.94 deg RMS error at tt and 1.0 GHz.
 
 Review of the first cut
 -----------------------
