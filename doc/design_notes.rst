@@ -165,14 +165,44 @@ Loop gain taken from the closed loop
 
 Whole-macro start-up bench
    A start-up bench of jwl_top from a 20 ns supply ramp, with the clock source on the
-   same supply and the top bench's loads, gave 93 ns at tt, 120 ns at ss_cold and 187 ns
-   at ss_hot. It costs 2.5 to 4.5 s of CPU for each simulated nanosecond, so it ran with
-   reltol 1e-3, a 20 ps step and a 360 ns stop, 9 to 16 min of CPU at each corner. At
-   ff_cold its phases wandered by 0.1 to 0.4 deg between 150 and 360 ns without a trend,
-   and its own test of 0.1 deg over the last ten periods rejected the run. The wander is
-   of the size that this step and tolerance leave on a phase, so the bench needs a finer
-   step, which CI cannot carry at every corner. The former bench of the bias, one unit and
-   one converter is kept for the start-up row until then.
+   same supply and the top bench's loads, ran with reltol 1e-3, a 20 ps step limit and a
+   360 ns stop. At ff_cold its phases wandered by 0.1 to 0.4 deg between 150 and 360 ns
+   without a trend, and its own test of 0.1 deg over the last ten periods rejected the
+   run. The same macro held at full supply from the start, with the same settings,
+   wandered in the same way (0.39 deg peak and 0.23 deg RMS on OUT7 over 30 periods), so
+   the wander is numerical. VBN changed by 0.04 % in that run, and the floating sources of
+   the mux's deselected ring pair drift by 0.2 to 0.4 mV/ns without moving a phase. With
+   the finer step below, the ff_cold start-up run kept every phase within 0.01 deg of the
+   held run from 100 to 300 ns.
+
+   With a 10 ps limit at the same reltol, the held phases scatter by 0.012 deg and lie
+   within 0.07 deg of the run at reltol 1e-4 and 3 ps. Limits of 12.5 and 15 ps are as
+   quiet but sit 0.16 and 0.26 deg off, and reltol 1e-4 with a 20 ps limit still
+   scatters by 0.12 deg at twice the CPU time. The CPU time follows the number of steps,
+   so reltol 2e-3 and the KLU solver save nothing.
+
+   The bench now runs the start-up for 240 ns with the 10 ps limit and then the held
+   macro for 25 ns. measure/startup.py takes the later of two times after the ramp: VBN
+   within 1 % of its operating point at full supply, and every phase against OUT0 within
+   0.5 deg of the held run's mean over its last ten periods. The operating point is used
+   because the clock's start pulls the held VBN down by up to 0.35 % for longer than the
+   held run. A run is rejected when the held phases scatter by more than a quarter of the
+   tolerance or still move, when the start-up run ends more than 0.1 deg from the held
+   phases, or when it settles less than 20 periods before its end.
+
+   ``signoff sim signoff/jewel.toml startup`` at each corner on commit a9db4ca gave:
+
+   ========  ==========  ========  ============  ============  ===========
+   corner    time (ns)   VBN (ns)  phases (ns)   noise (deg)   CPU (s)
+   ========  ==========  ========  ============  ============  ===========
+   tt        93.02       93.02     82.60         0.0073        563
+   ss_cold   120.02      120.02    105.80        0.0111        659
+   ss_hot    187.02      187.02    131.84        0.0037        569
+   ff_cold   49.02       49.02     48.42         0.0078        660
+   ========  ==========  ========  ============  ============  ===========
+
+   VBN sets the figure at every corner. At ss_hot the OTA slews it for about 100 ns after
+   the ramp, and the 240 ns stop leaves 33 periods after it settles.
 
 Run-time list counted other runs
    tools/cputime.py listed every ngspice process on the machine, so a simulation started

@@ -182,13 +182,11 @@ doc/design_notes.rst, which was built and measured but not adopted.
      - The loop bench takes T = H/(1 - H) on a light VBN load, and the start-up bench
        starts neither the mux nor the top.
      - risks bias_stability, startup
-     - The loop is broken at the replica tail gate with the whole macro on VBN. A
-       start-up bench of the whole macro from a supply ramp, with the clock on the same
-       supply, was built.
+     - The loop is broken at the replica tail gate with the whole macro on VBN. The
+       start-up bench ramps the supply of the whole macro with the clock on the same
+       supply.
      - Rows bias_stability and startup.
-     - Loop fixed. Start-up open: the whole-macro bench was built but its phases did not
-       pass its own settling test at ff_cold (design notes), so the former bench is kept and
-       the item is listed.
+     - Fixed. See the results table in the README.
    * - FC9
      - power_mw includes the load flip-flops' supply current.
      - risks power

@@ -39,7 +39,9 @@ All figures come from the schematic with estimated wire loads, in the `signoff r
 cores). The typical column is tt, 1.2 V, 27 °C and 1.0 GHz. The worst column is the worst
 of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and 1.1 GHz, where the row is judged at
 every corner. The core is not drawn in this release, so no figure comes from an extracted
-layout.
+layout. The start-up row comes from `signoff sim signoff/jewel.toml startup` at each
+corner on commit a9db4ca, where the bench starts the whole macro. It takes 9.4 to 11.0 min
+of CPU at each corner.
 
 | figure | limit | typical | worst | bench |
 |---|---|---|---|---|
@@ -52,7 +54,7 @@ layout.
 | supply power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops excluded | 28 mW | 23.7 mW | | top |
 | test-mode delay error | 8 % | 0.25 % (CODE 193) | 1.35 % (ff_cold) | tmode |
 | bias loop phase margin, whole macro on VBN | 60° | 84.4° | 82.2° (ff_cold) | loop |
-| start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup |
+| start-up time, whole macro from a supply ramp | 1000 ns | 93.0 ns | 187 ns (ss_hot) | startup |
 
 The mismatch row is missed by a wide margin. Of the 20 samples, 2 gave no settled output,
 and the other 18 gave maximum steps of 14.3 to 43.8° (mean plus three sigma about 46°).
