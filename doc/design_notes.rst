@@ -220,8 +220,9 @@ Whole-macro start-up bench
    and its own test of 0.1 deg over the last ten periods rejected the run. The wander is
    of the size that this step and tolerance leave on a phase, so the bench needs a finer
    step, which CI cannot carry at every corner. The former bench of the bias, one unit and
-   one converter is kept for the start-up row until then. The wander was numerical: the macro held at full supply
-   from the start wandered by up to 0.39 deg with the same settings, and by about
+   one converter is kept for the start-up row until then. The wander was numerical: the
+   macro held at full supply from the start wandered by up to 0.39 deg with the same
+   settings, and by about
    0.012 deg with a 10 ps step. A bench with a 10 ps step that takes the settled phases
    from a second run at full supply met the row at every corner of the four-unit line
    (93, 120, 187 and 49 ns at tt, ss_cold, ss_hot and ff_cold), but took 9.4 to 11 min of
