@@ -278,6 +278,12 @@ Line amplitude fell along the drawn line
    load on the input was kept. The I-Q separation at that point moved from 90.2 to
    87.7 deg and the maximum step from 1.64 to 2.55 deg.
 
+Limiter ratio at ss_hot and 1.1 GHz
+   With three drawn units the line reaches 125 deg at ss_hot and 1.1 GHz, and the four
+   limiters left an I/Q ratio of 1.064 against the 1.03 of limiter_ratio (clean-clone CI
+   run of commit 3dde110). A fifth limiter on each path brought it to 1.020 (top bench,
+   schematic with the extracted loads) for 0.6 mW more.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of
