@@ -217,17 +217,14 @@ Whole-macro start-up bench
    at ss_hot. It costs 2.5 to 4.5 s of CPU for each simulated nanosecond, so it ran with
    reltol 1e-3, a 20 ps step and a 360 ns stop, 9 to 16 min of CPU at each corner. At
    ff_cold its phases wandered by 0.1 to 0.4 deg between 150 and 360 ns without a trend,
-   and its own test of 0.1 deg over the last ten periods rejected the run. The wander is
-   of the size that this step and tolerance leave on a phase, so the bench needs a finer
-   step, which CI cannot carry at every corner. The former bench of the bias, one unit and
-   one converter is kept for the start-up row until then. The wander was numerical: the
-   macro held at full supply from the start wandered by up to 0.39 deg with the same
-   settings, and by about
-   0.012 deg with a 10 ps step. A bench with a 10 ps step that takes the settled phases
-   from a second run at full supply met the row at every corner of the four-unit line
-   (93, 120, 187 and 49 ns at tt, ss_cold, ss_hot and ff_cold), but took 9.4 to 11 min of
-   CPU at each corner. It is kept in the history and not in CI, whose time the extracted
-   core now takes.
+   and its own test of 0.1 deg over the last ten periods rejected the run. The wander was
+   numerical: the macro held at full supply from the start wandered by up to 0.39 deg
+   with the same settings, and by about 0.012 deg with a 10 ps step. A bench with a
+   10 ps step that takes the settled phases from a second run at full supply met the row
+   at every corner of the four-unit line (93, 120, 187 and 49 ns at tt, ss_cold, ss_hot
+   and ff_cold), but took 9.4 to 11 min of CPU at each corner. It is kept in the history
+   and not in CI, whose time the extracted core now takes, and the former bench of the
+   bias, one unit and one converter still judges the start-up row.
 
 Run-time list counted other runs
    tools/cputime.py listed every ngspice process on the machine, so a simulation started
@@ -264,8 +261,9 @@ Drawn line taps carried five times their estimate
    and the core step error was 12.5 deg. Drawing the interpolator cells in two rows
    halved their width but left the taps at 33 fF. The line now has three units from A
    to B, and the cells carry the extracted tap, trunk and output loads as their
-   estimates. The extracted line then gives 110 deg at tt, 116.5 deg at ss_hot and
-   104 deg at ff_cold, and the core step error is 2.26, 3.01 and 2.18 deg.
+   estimates. On that layout (core bench at 1.0 GHz, before the two entries below) the
+   extracted line gave 110 deg at tt, 116.5 deg at ss_hot and 104 deg at ff_cold, and
+   the core step error 2.26, 3.01 and 2.18 deg.
 
 Line amplitude fell along the drawn line
    With the extracted loads the units no longer limit fully at 1.1 GHz, and the
@@ -282,7 +280,11 @@ Limiter ratio at ss_hot and 1.1 GHz
    With three drawn units the line reaches 125 deg at ss_hot and 1.1 GHz, and the four
    limiters left an I/Q ratio of 1.064 against the 1.03 of limiter_ratio (clean-clone CI
    run of commit 3dde110). A fifth limiter on each path brought it to 1.020 (top bench,
-   schematic with the extracted loads) for 0.6 mW more.
+   schematic with the extracted loads) for 0.6 mW more. The fifth dc-coupled stage also
+   amplifies the paths' offsets further (FC11): in the CI run of 2796856 the I'/Q' duty
+   sigma under mismatch rose from 11.4 to 37.3 deg and 13 of the 20 mismatch samples
+   gave no settled output. The mismatch row was missed either way, and the fix that
+   reaches its cause is the ac coupling of the paths, which is still open.
 
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the

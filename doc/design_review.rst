@@ -108,7 +108,7 @@ ss_cold, ss_hot and ff_cold.
      - Core bench (jewel_core.toml); pending item layout.
      - Open, listed. The top rows still run the schematic core with the extracted loads,
        because an extracted top run took 340 s of CPU at tt against about 92 s for the
-       schematic, and CI could not carry all 48 of them. That run gave 16 phases, a
+       schematic, and CI could not carry all 48 of them. That run, with four limiters, gave 16 phases, a
        1.71 deg maximum step and 0.94 deg RMS error at tt and 1.0 GHz.
 
 Review of the first cut

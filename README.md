@@ -16,7 +16,7 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
  (50 Ω)     ▲                                               │
             └──────────── test ring (TEST = 1) ─────────────┘
  A, B ─► I = A + B, Q = B − A                    (two 17:17 interpolators)
- I ─► LPF ─► LIM ×4 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
+ I ─► LPF ─► LIM ×5 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
  I', Q', −I', −Q' ─► 8 interpolators, 0 to 157.5° behind I' ─► 2 × C2C each ─► OUT[k], OUT[k+8]
  IREF ─► RBIAS ─► VBN to every CML tail          BTRIM[2:0] sets the swing
 ```
@@ -34,30 +34,33 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, in the `signoff run` of
-`.ci/run` on a clean clone of commit c5929b6 (2026-12-23, 1201 s of wall time on 8
-cores). The typical column is tt, 1.2 V, 27 °C and 1.0 GHz. The worst column is the worst
-of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and 1.1 GHz, where the row is judged at
-every corner. The core is not drawn in this release, so no figure comes from an extracted
-layout.
+All figures come from the `signoff run` of `.ci/run` on a clean clone of commit 2796856
+(2026-12-23, 2052 s of wall time on 8 cores). The top rows simulate the schematic core
+with the wire loads taken from the drawn core's extraction. Only core_step_error
+simulates the extracted layout. The typical column is tt, 1.2 V, 27 °C and 1.0 GHz. The
+worst column is the worst of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and 1.1 GHz,
+where the row is judged at every corner.
 
-| figure | limit | typical | worst | bench |
-|---|---|---|---|---|
-| outputs in their slot (phases_ok) | 16 | 16 | 16 | top |
-| maximum step error | 5° | 0.71° | 2.19° (ff_cold, 0.9 GHz) | top |
-| RMS step error | 2° | 0.43° | 1.35° (ff_cold, 0.9 GHz) | top |
-| INL | 6° | 0.57° | 2.09° (ff_cold, 0.9 GHz) | top |
-| 3-sigma step error, 20 mismatch samples | 6° | missed, far over (see below) | | top |
-| duty-cycle deviation | 4 % | 1.49 % | 3.08 % (ss_cold, 1.1 GHz) | top |
-| supply power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops excluded | 28 mW | 23.7 mW | | top |
-| test-mode delay error | 8 % | 0.25 % (CODE 193) | 1.35 % (ff_cold) | tmode |
-| bias loop phase margin, whole macro on VBN | 60° | 84.4° | 82.2° (ff_cold) | loop |
-| start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup |
+| figure | limit | typical | worst | bench | netlist |
+|---|---|---|---|---|---|
+| outputs in their slot (phases_ok) | 16 | 16 | 16 | top | schematic |
+| maximum step error | 5° | 1.13° | 2.21° (ss_hot, 1.1 GHz) | top | schematic |
+| RMS step error | 2° | 0.64° | 1.24° (ss_cold, 1.1 GHz) | top | schematic |
+| INL | 6° | 1.29° | 2.38° (ss_cold, 1.1 GHz) | top | schematic |
+| 3-sigma step error, 20 mismatch samples | 6° | missed (see below) | | top | schematic |
+| duty-cycle deviation | 4 % | 1.55 % | 3.21 % (ss_cold, 1.1 GHz) | top | schematic |
+| supply power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops excluded | 28 mW | 23.9 mW | | top | schematic |
+| test-mode delay error | 8 % | 0.20 % | 1.91 % (ss_hot) | tmode | schematic |
+| bias loop phase margin, whole macro on VBN | 60° | 84.4° | 82.3° (ff_cold) | loop | schematic |
+| start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup | schematic |
+| maximum step error at the interpolator outputs | 5° | 2.55° | 3.29° (ss_cold, 1.1 GHz) | core | extracted |
 
-The mismatch row is missed by a wide margin. Of the 20 samples, 2 gave no settled output,
-and the other 18 gave maximum steps of 14.3 to 43.8° (mean plus three sigma about 46°).
-The duty error of I' and Q' has a sigma of 11.4° under mismatch, and the converter's delay
-a sigma of 21.7 ps (c2c bench), which this circuit does not address.
+The mismatch row is missed by a wide margin: 13 of the 20 samples gave no settled output,
+and the duty error of I' and Q' has a sigma of 37.3° under mismatch, because the five
+limiters of each path are dc coupled. The converter's delay sigma is 21.7 ps (c2c bench).
+The drawn core (layout below, `make layout-png`) has zero DRC errors and an LVS match.
+
+![jwl_core layout](doc/jwl_core_layout.png)
 
 ## Running
 
