@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout layout-png tmode-constants clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -28,10 +28,10 @@ pytest:
 # the macro and the drawn core in parallel (make -j2)
 signoff: signoff-macro signoff-core
 
-signoff-macro: layout
+signoff-macro: extracted
 	signoff run $(CONFIG)
 
-signoff-core: layout
+signoff-core: extracted
 	signoff run $(CORE_CONFIG)
 
 rtl: build/rtl/jwl_tm_counter.vvp
@@ -41,6 +41,12 @@ layout:
 	mkdir -p build/layout/schematic
 	for file in cells/*.spice; do sed '/cparasitic/d' $$file > build/layout/schematic/$${file#cells/}; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/jwl_core.py
+
+# the core as both configurations simulate it: Magic's extraction (signoff extract, with
+# the project's own netlist set aside) and its parallel fingers merged into one device each
+extracted: layout
+	signoff extract -D own_extraction= $(CORE_CONFIG) jwl_core
+	python3 tools/merge_fingers.py build/extracted/jwl_core.spice build/layout/jwl_core_merged.spice
 
 # layout picture for the datasheet
 layout-png: layout

@@ -41,10 +41,13 @@ xdq2 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq3 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq4 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
 xdq5 q4p q4n qdp qdn vbn vdd 0 jwl_cml_unit
-xcwip idp 0 cparasitic c=20f
-xcwin idn 0 cparasitic c=20f
-xcwqp qdp 0 cparasitic c=20f
-xcwqn qdn 0 cparasitic c=20f
+* trunk wiring as jwl_core estimates it from the drawn core's extraction
+xcwip idp 0 cparasitic c=100f
+xcwin idn 0 cparasitic c=100f
+xccit idp idn cparasitic c=33f
+xcwqp qdp 0 cparasitic c=100f
+xcwqn qdn 0 cparasitic c=100f
+xccqt qdp qdn cparasitic c=33f
 
 * all eight interpolators load i' and q' as in the core; p0 feeds the converters
 xp0 idp idn qdp qdn p0p p0n vbn vdd 0 jwl_pi24

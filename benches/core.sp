@@ -2,12 +2,13 @@ jwl core bench
 .include cells/jwl_rbias.spice
 .include cells/jwl_tmux.spice
 .include cells/jwl_c2c.spice
-.include sg13g2_stdcell.spice
 .param freq={fin}
 .param tstop={12n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
-.tran 1p {tstop} 0 3p
+* 6 ps largest step: against 3 ps it moved the maximum step by 0.005 deg (top) and
+* 0.013 deg (core), at tt and 1.0 GHz, for 60 % of the CPU; 10 ps moved it by 0.7 deg
+.tran 1p {tstop} 0 6p
 
 vdd vdd 0 {vdd}
 iref iref 0 50u
@@ -27,10 +28,11 @@ xmux clkp clkn dn dp test lp ln vbn vdd 0 jwl_tmux
 xcore lp ln dp dn p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n
 + vbn vdd 0 jwl_core
 
-* next stage: two converters on every interpolator, the second swapped, each into a
-* flip-flop clock pin and 20 ff, and the rclk converter on d1
-vdff vdff 0 {vdd}
-vd d 0 0
+* next stage: two converters on every interpolator, the second swapped, and the rclk
+* converter on d1. Each converter drives the 20 ff of the output wire and a flip-flop's
+* clock pin, here as the pin's Liberty capacitance (2.8 ff typical, sg13g2_dfrbpq_1);
+* the top bench carries the flip-flops themselves. They sit four stages behind the
+* interpolators, and as cells they would be 544 of the bench's devices.
 xo0 p0p p0n o0 vdd 0 jwl_c2c
 xo1 p1p p1n o1 vdd 0 jwl_c2c
 xo2 p2p p2n o2 vdd 0 jwl_c2c
@@ -48,40 +50,23 @@ xo13 p5n p5p o13 vdd 0 jwl_c2c
 xo14 p6n p6p o14 vdd 0 jwl_c2c
 xo15 p7n p7p o15 vdd 0 jwl_c2c
 xorc dp dn rclk vdd 0 jwl_c2c
-xff0 q0 o0 d vdff vdff 0 sg13g2_dfrbpq_1
-xff1 q1 o1 d vdff vdff 0 sg13g2_dfrbpq_1
-xff2 q2 o2 d vdff vdff 0 sg13g2_dfrbpq_1
-xff3 q3 o3 d vdff vdff 0 sg13g2_dfrbpq_1
-xff4 q4 o4 d vdff vdff 0 sg13g2_dfrbpq_1
-xff5 q5 o5 d vdff vdff 0 sg13g2_dfrbpq_1
-xff6 q6 o6 d vdff vdff 0 sg13g2_dfrbpq_1
-xff7 q7 o7 d vdff vdff 0 sg13g2_dfrbpq_1
-xff8 q8 o8 d vdff vdff 0 sg13g2_dfrbpq_1
-xff9 q9 o9 d vdff vdff 0 sg13g2_dfrbpq_1
-xff10 q10 o10 d vdff vdff 0 sg13g2_dfrbpq_1
-xff11 q11 o11 d vdff vdff 0 sg13g2_dfrbpq_1
-xff12 q12 o12 d vdff vdff 0 sg13g2_dfrbpq_1
-xff13 q13 o13 d vdff vdff 0 sg13g2_dfrbpq_1
-xff14 q14 o14 d vdff vdff 0 sg13g2_dfrbpq_1
-xff15 q15 o15 d vdff vdff 0 sg13g2_dfrbpq_1
-xffr qr rclk d vdff vdff 0 sg13g2_dfrbpq_1
-cl0 o0 0 20f
-cl1 o1 0 20f
-cl2 o2 0 20f
-cl3 o3 0 20f
-cl4 o4 0 20f
-cl5 o5 0 20f
-cl6 o6 0 20f
-cl7 o7 0 20f
-cl8 o8 0 20f
-cl9 o9 0 20f
-cl10 o10 0 20f
-cl11 o11 0 20f
-cl12 o12 0 20f
-cl13 o13 0 20f
-cl14 o14 0 20f
-cl15 o15 0 20f
-clr rclk 0 20f
+cl0 o0 0 22.8f
+cl1 o1 0 22.8f
+cl2 o2 0 22.8f
+cl3 o3 0 22.8f
+cl4 o4 0 22.8f
+cl5 o5 0 22.8f
+cl6 o6 0 22.8f
+cl7 o7 0 22.8f
+cl8 o8 0 22.8f
+cl9 o9 0 22.8f
+cl10 o10 0 22.8f
+cl11 o11 0 22.8f
+cl12 o12 0 22.8f
+cl13 o13 0 22.8f
+cl14 o14 0 22.8f
+cl15 o15 0 22.8f
+clr rclk 0 22.8f
 
 * interpolator outputs to converters, estimated
 cw0p p0p 0 6f

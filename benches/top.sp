@@ -9,7 +9,9 @@ jwl top bench
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-.tran 1p {tstop} 0 3p
+* 6 ps largest step: against 3 ps it moved the maximum step by 0.005 deg (top) and
+* 0.013 deg (core), at tt and 1.0 GHz, for 60 % of the CPU; 10 ps moved it by 0.7 deg
+.tran 1p {tstop} 0 6p
 
 * supply and reference
 vdd vdd 0 {vdd}

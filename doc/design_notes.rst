@@ -286,6 +286,22 @@ Limiter ratio at ss_hot and 1.1 GHz
    gave no settled output. The mismatch row was missed either way, and the fix that
    reaches its cause is the ac coupling of the paths, which is still open.
 
+Extracted core bench ran out of time in CI
+   CI of commit d931769 failed: the three core runs at ss_cold passed the 30-minute
+   limit of a run (jewel_core, core_step_error), and the clean-clone run before it had
+   taken 797 to 819 s of CPU on each. Two causes. Magic writes every gate finger as a
+   device, 2004 kit MOS devices for the core where the schematic has about 150, and the
+   bench carried 17 flip-flops (544 devices) behind the converters; and .ci/run runs
+   both configurations at once, so each run shares its core with another. The core is
+   now simulated from Magic's netlist with fingers that share all four nets and every
+   size merged into one device with m (tools/merge_fingers.py, 350 devices; make
+   extracted), which both configurations name as their own extraction; LVS still
+   matches it to the schematic. The core bench loads each converter with the
+   flip-flop's clock-pin capacitance in place of the cell. The merged netlist gave the
+   same figures to the last printed digit (tt, 1.0 GHz: 2.5473 deg; ss_cold, 0.9 GHz:
+   2.4167 deg), and a run took 128 s of CPU at tt and 115 s at ss_cold, against 363 and
+   786 s before.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of
