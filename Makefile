@@ -9,13 +9,13 @@ TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
-top: rtl
+top: rtl extracted
 	signoff sim $(CONFIG) top --corner tt --samples 0 --at fin=$(FIN) --at duty=0.5 || true
 	@python3 tools/top_result.py $(TOP_RUN)
 
 # ring constants of the tmode bench, from its own run at typical; a missed row is no
 # failure here, because the run still uses the constants being replaced
-tmode-constants: rtl
+tmode-constants: rtl extracted
 	signoff sim $(CONFIG) tmode --corner tt --at running=0 || true
 	python3 tools/tmode_constants.py $(TMODE_RUN) benches/tmode_constants.inc
 
