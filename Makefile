@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants tmode-top clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -18,6 +18,21 @@ top: rtl extracted
 tmode-constants: rtl extracted
 	signoff sim $(CONFIG) tmode --corner tt --at running=0 || true
 	python3 tools/tmode_constants.py $(TMODE_RUN) benches/tmode_constants.inc
+
+# test mode on the whole macro against the reduced bench, once per corner (make -j4
+# tmode-top, about half an hour of CPU per whole-macro run); a missed row is no failure
+# here, the record tells
+TMODE_CORNERS := tt ss_cold ss_hot ff_cold
+TMODE_RUNS := $(foreach corner,$(TMODE_CORNERS),build/tmode_top/reduced/$(corner) build/tmode_top/whole/$(corner))
+
+tmode-top: $(TMODE_RUNS)
+	python3 tools/tmode_top_record.py build/tmode_top doc/tmode_top.rst
+
+build/tmode_top/reduced/%: rtl extracted
+	signoff sim $(CONFIG) tmode --corner $* --at running=0 -j 1 --out $@ || true
+
+build/tmode_top/whole/%: rtl extracted
+	signoff sim -D tmode_deck=benches/tmode_top.sp $(CONFIG) tmode --corner $* --at running=0 -j 1 --out $@ || true
 
 # tests: measurement code, then the whole sign-off
 test: rtl pytest signoff
