@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants flow clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -51,6 +51,11 @@ extracted: layout
 # layout picture for the datasheet
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
+
+# the counter through the kit's OpenROAD flow, with its slack and violation figures
+flow:
+	sh flow/run.sh
+	python3 flow/figures.py
 
 include rtl/counter.mk
 

@@ -77,7 +77,10 @@ ss_cold, ss_hot and ff_cold.
      - The first prescaler stage is a bare toggle, and RCLK is gated by the kit's
        clock-gate cell.
      - Row flow_setup.
-     - Not built yet: the flow is on the pending list.
+     - Open, listed. The first stage's toggle loop meets 0.65 ns with 0.11 ns of slack at the
+       slow corner with the 5 % derate, but every next-state path of the window control misses
+       by 0.08 to 0.16 ns (flow_setup -0.162 ns). A flip-flop's clock-to-Q and setup take about
+       0.52 ns of the period there, which leaves room for one inverter.
    * - DR9
      - Two limiters cannot bring the I/Q ratio within 3 % for a 120° line at ss_hot.
      - blocks step_error, rms_error

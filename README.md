@@ -83,6 +83,11 @@ calls this:
 | ngspice 45 | every bench, with the IHP SG13G2 PDK under $PDK_ROOT |
 | Icarus Verilog | the test-mode counter inside the tmode bench, through d_cosim |
 | python3 with numpy and pytest | measure/phase.py, the tools and their tests |
+| OpenROAD flow scripts ($FLOW_HOME) | the test-mode counter from RTL to a routed layout, flow/ |
+
+`make flow` takes the counter through the kit's stock OpenROAD flow into build/flow and
+prints its worst setup and hold slack over the slow and fast corners and its violations
+after detailed routing. The flow bench of signoff/jewel.toml runs the same two steps.
 
 `make tmode-constants` runs the tmode bench at typical and writes the ring constants to
 benches/tmode_constants.inc, which the bench includes at every corner.
@@ -91,8 +96,8 @@ benches/tmode_constants.inc, which the bench includes at every corner.
 
 signoff/pending lists every row that is not met and every part that is not built yet: the
 mismatch row and the rows of the review of the first cut that need the ac-coupled paths
-and a new converter, the phase-error model, the counter's bench, reset test and flow, the
-drawn core, the datasheet and three planted faults. An ac-coupled candidate of the core
+and a new converter, the phase-error model, the counter's bench and reset test, its setup
+slack in the flow, the drawn core, the datasheet and three planted faults. An ac-coupled candidate of the core
 was built and measured but not adopted, because it missed corner rows that this circuit
 meets. Its three recorded attempts at the mismatch row, and every other design failure,
 are in doc/design_notes.rst.
