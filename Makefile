@@ -9,18 +9,18 @@ TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
-top: rtl extracted
+top: rtl
 	signoff sim $(CONFIG) top --corner tt --samples 0 --at fin=$(FIN) --at duty=0.5 || true
 	@python3 tools/top_result.py $(TOP_RUN)
 
 # ring constants of the tmode bench, from its own run at typical; a missed row is no
 # failure here, because the run still uses the constants being replaced
-tmode-constants: rtl extracted
+tmode-constants: rtl
 	signoff sim $(CONFIG) tmode --corner tt --at running=0 || true
 	python3 tools/tmode_constants.py $(TMODE_RUN) benches/tmode_constants.inc
 
 # test mode on the whole macro against the reduced bench, once per corner (make -j4
-# tmode-top, about half an hour of CPU per whole-macro run); a missed row is no failure
+# tmode-top, the whole-macro runs take the longest); a missed row is no failure
 # here, the record tells
 TMODE_CORNERS := tt ss_cold ss_hot ff_cold
 TMODE_RUNS := $(foreach corner,$(TMODE_CORNERS),build/tmode_top/reduced/$(corner) build/tmode_top/whole/$(corner))
@@ -28,10 +28,10 @@ TMODE_RUNS := $(foreach corner,$(TMODE_CORNERS),build/tmode_top/reduced/$(corner
 tmode-top: $(TMODE_RUNS)
 	python3 tools/tmode_top_record.py build/tmode_top doc/tmode_top.rst
 
-build/tmode_top/reduced/%: rtl extracted
+build/tmode_top/reduced/%: rtl
 	signoff sim $(CONFIG) tmode --corner $* --at running=0 -j 1 --out $@ || true
 
-build/tmode_top/whole/%: rtl extracted
+build/tmode_top/whole/%: rtl
 	signoff sim -D tmode_deck=benches/tmode_top.sp $(CONFIG) tmode --corner $* --at running=0 -j 1 --out $@ || true
 
 # tests: measurement code, then the whole sign-off
@@ -43,7 +43,7 @@ pytest:
 # the macro and the drawn core in parallel (make -j2)
 signoff: signoff-macro signoff-core
 
-signoff-macro: extracted
+signoff-macro: rtl
 	signoff run $(CONFIG)
 
 signoff-core: extracted

@@ -1,4 +1,6 @@
 jwl test-mode bench, whole macro
+.include cells/jwl_line.spice
+.include cells/jwl_core.spice
 .include cells/jwl_top.spice
 .param running=0
 .param freq=1e9
