@@ -6,7 +6,9 @@ jwl c2c bench
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-.tran 1p {tstop} 0 2p
+* 6 ps largest step: against 2 ps it moved the delay by 0.1 ps, the delay change by 0.02 ps
+* and the offset by 0.3 mV at tt, for 40 % of the CPU
+.tran 1p {tstop} 0 6p
 
 * supplies; the converter under test has its own
 vdd vdd 0 {vdd}

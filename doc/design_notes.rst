@@ -302,6 +302,21 @@ Extracted core bench ran out of time in CI
    2.4167 deg), and a run took 128 s of CPU at tt and 115 s at ss_cold, against 363 and
    786 s before.
 
+Converters lost outputs behind the extracted core
+   With the merged extraction the whole macro could run on the drawn core, and a full
+   `signoff run` of signoff/jewel.toml did so at every corner (commit e7ac4cf). The core
+   held: at ss_hot and 1.1 GHz its interpolator outputs gave 16 phases and a 2.84 deg
+   maximum step. The outputs did not. Only 3 of 16 were in their slot at ss_hot and
+   1.1 GHz and 13 at 1.0 GHz, with a converter skew of 45.7 and 5.5 deg, because the
+   interpolator outputs carried 113 and 133 mV against 124 mV and more on the schematic
+   with the wire estimates, and the first converter, 555 ps at tt, no longer keeps up
+   with so small an input there. limiter_ratio read 1.036 at the same point. The top
+   rows therefore still run the schematic core, and the drawn core is judged by the core
+   bench. The fix is the converter that FC1 asks for, or more trunk swing (FC4). With the
+   merged netlist an extracted top run costs about as much CPU as a schematic one (123
+   and 121 s at tt and 1.0 GHz with a 6 ps step), so CPU time no longer keeps the top
+   rows off the drawn core.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of
