@@ -109,10 +109,14 @@ ss_cold, ss_hot and ff_cold.
        errors, an LVS match and core_step_error on its extracted netlist at every corner,
        and the cells carry the extracted wire loads as their estimates.
      - Core bench (jewel_core.toml); pending item layout.
-     - Open, listed. The top rows still run the schematic core with the extracted loads,
-       because an extracted top run took 340 s of CPU at tt against about 92 s for the
-       schematic, and CI could not carry all 48 of them. That run, with four limiters, gave 16 phases, a
-       1.71 deg maximum step and 0.94 deg RMS error at tt and 1.0 GHz.
+     - Open, listed. Magic's extraction with its parallel fingers merged
+       (tools/merge_fingers.py) gives the same figures as the raw netlist for a sixth of
+       the devices, and a full run of the whole macro on it (commit e7ac4cf) cost no more
+       CPU than the schematic. The macro then lost outputs at ss_hot (13 of 16 at 1.0 GHz,
+       3 at 1.1 GHz) behind an intact core (16 phases, 2.84 deg at the interpolator
+       outputs), because the first converter does not follow 113 mV of input. The top rows
+       therefore run the schematic core with the extracted wire loads until the converter
+       of FC1 is in.
 
 Review of the first cut
 -----------------------

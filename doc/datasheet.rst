@@ -1,0 +1,243 @@
+Jewel datasheet
+===============
+
+Jewel is a sixteen-phase clock generator hard macro in IHP SG13G2 for the PWM and
+timer-capture unit of a microcontroller. A differential clock of 0.9 to 1.1 GHz enters and
+sixteen CMOS phases leave, OUT[k] rising k·T/16 after OUT[0], 62.5 ps apart at 1 GHz.
+There is no loop to lock. A short line of CML units delays the clock by about 90°. The sum
+and the difference of the line's ends give I and Q, which stay in quadrature whatever the
+delay. Limiters remove their amplitude ratio, and eight weighted interpolators split the
+quadrants from I to Q and from Q to −I. A CML-to-CMOS converter on each interpolator output
+and its complement gives the sixteen outputs.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    CLKP/N ─► TMUX ─► D0 ─► BUF ─A─► U1 ─► U2 ─► U3 ─B─► D1 ─┬─► C2C ─► RCLK ─► counter ─► CODE
+    (50 Ω)     ▲                                               │
+               └──────────── test ring (TEST = 1) ─────────────┘
+    A, B ─► I = A + B, Q = B − A                    (two 17:17 interpolators)
+    I ─► LPF ─► LIM ×5 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
+    I', Q', −I', −Q' ─► 8 interpolators, 0 to 157.5° behind I' ─► 2 × C2C each ─► OUT[k], OUT[k+8]
+    IREF ─► RBIAS ─► VBN to every CML tail          BTRIM[2:0] sets the swing
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - CLKP, CLKN
+     - input
+     - differential clock, 0.9 to 1.1 GHz, rail to rail from 50 Ω with 40 ps edges
+   * - IREF
+     - input
+     - reference current, 50 µA into the pin
+   * - BTRIM[2:0]
+     - input
+     - swing trim of every CML stage, static, default 100
+   * - TEST
+     - input
+     - 1 closes the delay line into a ring for the test mode
+   * - OUT0 to OUT15
+     - output
+     - CMOS phases, OUT[k] k·22.5° behind OUT0, each for one sg13g2 flip-flop clock pin and
+       20 fF
+   * - RCLK
+     - output
+     - CMOS copy of the line's output D1, the ring clock in test mode
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+The test-mode counter (rtl/jwl_tm_counter.sv) is a standard-cell block beside the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - RCLK
+     - input
+     - ring clock from the macro
+   * - TCLK
+     - input
+     - tester clock, 5 MHz
+   * - RST_N, TEST
+     - input
+     - either low clears the counter
+   * - CODE[9:0]
+     - output
+     - RCLK periods in one TCLK period, to within one count
+   * - VALID
+     - output
+     - high when CODE holds a finished count
+
+BTRIM scales the reference swing VSW of the replica bias by 0.8 + 0.05·code, so code 000
+gives −20 % and code 111 gives +15 %. Every figure in this datasheet is taken at the
+default code 100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BTRIM
+     - swing against the default
+   * - 000
+     - −20 %
+   * - 001
+     - −15 %
+   * - 010
+     - −10 %
+   * - 011
+     - −5 %
+   * - 100
+     - 0 (default)
+   * - 101
+     - +5 %
+   * - 110
+     - +10 %
+   * - 111
+     - +15 %
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+   * - supply VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - junction temperature
+     - −40 °C
+     - 27 °C
+     - 105 °C
+   * - input frequency
+     - 0.9 GHz
+     - 1.0 GHz
+     - 1.1 GHz
+   * - IREF
+     -
+     - 50 µA
+     -
+
+The corners are tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C), ss_hot (1.08 V, 105 °C) and
+ff_cold (1.32 V, −40 °C), with the kit's worst-case resistors and capacitors on the slow
+corners and best-case ones on the fast corner.
+
+Characteristics
+---------------
+
+The table gives every row of the sign-off, with its least, typical and greatest value over
+the corners and frequencies at which the row is judged. Typical is tt at 1.0 GHz and 50 %
+input duty. The netlist column says whether the figure comes from the schematic (with wire
+loads taken from the drawn core's extraction), the extracted layout of the core, or the
+model. Each figure is a transistor-level simulation unless it says model. A missed row is
+listed, with its figure.
+
+.. include:: datasheet_rows.rst
+
+The output phases, step error against frequency and output duty cycle over the corners:
+
+.. image:: datasheet_phases.png
+
+.. image:: datasheet_step.png
+
+.. image:: datasheet_duty.png
+
+The maximum step error under mismatch at tt (20 fixed-seed samples). Samples whose outputs
+did not settle in their slots give no value and are counted in the title:
+
+.. image:: datasheet_mismatch.png
+
+Test mode
+---------
+
+With TEST high the mux closes the line into a ring of the mux and six CML units, three of
+them the line's units between A and B. The counter counts ring periods over one TCLK period
+(200 ns), and the unit delay follows from the code:
+
+.. math::
+
+   t_d = r \left( \frac{T_\mathrm{TCLK}}{2\,\mathrm{CODE}} - t_\mathrm{fixed} \right) / 6
+
+with the ring constants of benches/tmode_constants.inc, t_fixed = 106.00 ps (the mux delay)
+and r = 0.9915 (the line's unit delay over the ring's), both from the tt run of the test
+bench. The procedure is:
+
+1. Hold RST_N low, apply the supply, IREF and BTRIM.
+2. Raise TEST, then stop the input clock, or leave it running.
+3. Release RST_N and apply TCLK.
+4. Wait for VALID and read CODE.
+
+.. image:: datasheet_tmode.png
+
+Start-up
+--------
+
+The macro needs no start-up device. The replica bias's OTA takes its tail current from a
+resistor, not from VBN, and each converter's reference resistor always feeds its diode, so
+neither loop has a state without current. Row startup asks for settled outputs within
+1 µs. Its bench ramps the bias, one unit and one converter. A whole-macro start-up bench
+from a supply ramp, kept out of CI for its run time, settled in 49 to 187 ns over the
+corners on an earlier four-unit line (doc/design_notes.rst).
+
+Power
+-----
+
+The macro draws 23.9 mW at tt, 1.2 V and 1.0 GHz, the load flip-flops excluded (row power).
+The breakdown below follows from the design currents of each block at tt, not from a
+simulation of each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - current
+   * - line, six units
+     - 1.5 mA
+   * - tap loads of the line, four 17:17 cells
+     - 3.0 mA
+   * - mux
+     - 0.25 mA
+   * - quadrature stage, two 17:17 cells
+     - 1.5 mA
+   * - limiters, ten units
+     - 2.5 mA
+   * - drivers, ten units
+     - 2.5 mA
+   * - eight interpolators
+     - 6.0 mA
+   * - seventeen converters
+     - about 2.5 mA
+   * - total
+     - about 19.8 mA
+
+Layout
+------
+
+The core (line, quadrature stage, low-pass sections, limiters, drivers and interpolators)
+is drawn by layout/jwl_core.py from the kit's parametric cells, with zero DRC errors and an
+LVS match. The converters, mux and bias are not drawn yet.
+
+.. image:: jwl_core_layout.png
+
+Not met
+-------
+
+The rows marked missed in the table above are not met. The largest are the step error
+under mismatch, where most samples give no settled output because the five limiters of
+each path are dc coupled, and the converter rows, where the first converter takes 555 ps
+at tt against 150 ps. Open items and their figures are listed in signoff/pending, and the
+design failures in doc/design_notes.rst.
