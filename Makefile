@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants tmode-top flow clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants tmode-top flow datasheet clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -62,6 +62,15 @@ layout:
 extracted: layout
 	signoff extract -D own_extraction= $(CORE_CONFIG) jwl_core
 	python3 tools/merge_fingers.py build/extracted/jwl_core.spice build/layout/jwl_core_merged.spice
+
+# datasheet tables and curves from the last signoff run of each configuration; matplotlib
+# comes from a venv of its own, because nothing else needs it
+DATASHEET_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	python3 -m venv build/plotvenv
+	build/plotvenv/bin/python -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	build/plotvenv/bin/python tools/datasheet.py --macro build/signoff/jewel \
+	    --core build/signoff/jewel_core --run "$(DATASHEET_RUN)" --out doc
 
 # layout picture for the datasheet
 layout-png: layout
