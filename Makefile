@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants model-records model-sweep model-btrim clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -51,6 +51,22 @@ extracted: layout
 # layout picture for the datasheet
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
+
+# long records on the model, not in CI: the step error from 0.8 to 1.2 GHz in 10 MHz steps
+# at typical, and every BTRIM code at every corner. Each point runs the model's block
+# benches without the top run and the noise; signoff sim exits 1 on the rows that these
+# runs leave unmeasured, so each record is judged by its table.
+SWEEP_FREQUENCIES := $(shell python3 -c "print(','.join(str(800 + 10 * k) + 'e6' for k in range(41)))")
+
+model-records: model-sweep model-btrim
+
+model-sweep: extracted
+	signoff sim $(CONFIG) model -j 2 --out build/records/sweep --corner tt --at fin=$(SWEEP_FREQUENCIES) --at top=0 --at noise=0 || true
+	python3 model/records.py build/records/sweep | tee build/records/sweep.txt
+
+model-btrim: extracted
+	signoff sim $(CONFIG) model -j 2 --out build/records/btrim --corner tt,ss_cold,ss_hot,ff_cold --at btrim=0,1,2,3,4,5,6,7 --at top=0 --at noise=0 || true
+	python3 model/records.py build/records/btrim | tee build/records/btrim.txt
 
 include rtl/counter.mk
 

@@ -1,0 +1,144 @@
+Phase-error model
+=================
+
+model/jewel_model.py computes the sixteen output phases from a handful of block
+parameters, and model/bench.py, the command bench ``model`` in signoff/jewel.toml, takes
+those parameters from its own block benches at the run's corner, runs the model, runs the
+whole circuit once and compares the two. The block benches simulate the schematic cells
+with their estimated wire loads. The top run simulates the drawn core from its
+extraction, as the top bench does.
+
+Equations
+---------
+
+The line delays the clock by the line phase, the sum of the three unit delays from A to B
+times 360 degrees times the input frequency. With A = 1 and B = g exp(-j phi), the
+quadrature stage gives I = A + B and Q = B - A. Q lags I by exactly 90 deg whenever B is a
+delayed copy of A (g = 1), whatever phi, and the amplitude ratio of I and Q is cot(phi/2).
+An amplitude mismatch of A and B (g from the line bench) leaves a quadrature error, which
+the model takes from the two phasors.
+
+The limiters remove most of the I/Q amplitude ratio, and their delay depends on the
+amplitude they are driven with (AM-PM), so the larger I and the smaller Q leave them with
+a second quadrature error. The path bench drives the quadrature stage with two equal sines
+at the line phase, so its I'-Q' separation at the trunks holds the AM-PM alone. At the
+trunks I' = 1 and Q' = r exp(-j(90 deg + delta)), where delta is the sum of both errors and
+r the amplitude ratio left after limiting. Each trunk carries a third harmonic, kept as a
+complex ratio in the wave's own time frame (V3 |V1|^2 / V1^3), so that it does not depend
+on where the wave sits in time.
+
+Interpolator k sums its A and B inputs with weights (a, b). The weights are not the tail
+ratios but those that give the cell's measured angle with ideal sines in quadrature, so the
+model carries each cell's weight error, and the mirrored 22:9 cell has its own. The
+fundamental at the output is a A1 + b B1. The third harmonic at the output is the weighted
+sum of the input harmonics, scaled by the measured response of a pair and its load to an
+input harmonic, plus the harmonic that the cell adds to pure sines, measured on each cell.
+The phase at the interpolator output is the rising zero crossing of the fundamental and the
+harmonic together, found by Newton steps from the crossing of the fundamental.
+
+The converter follows the fundamental of its input and only part of the harmonic: the
+model finds the crossing of the fundamental plus the harmonic times the converter's
+complex share, measured on a pi24 fed with a known harmonic in two phases. The converter
+delay changes with the fundamental's amplitude by the measured slope. Only odd harmonics
+are modelled, so OUT[k + 8] is OUT[k] plus 180 deg and the duty cycle is not modelled.
+Steps, RMS error and INL are taken by measure/phase.py's own functions.
+
+With exact weights and no error the steps are zero. A quadrature error delta gives a phase
+error of delta sin^2(theta) and an amplitude ratio 1 + epsilon gives (epsilon/2) sin(2 theta),
+as tests/test_model.py checks together with the crossing shift of a third harmonic against
+measure/phase.py on synthetic waveforms.
+
+Parameters
+----------
+
+``model_parameters.txt`` in each run folder holds the parameters, one ``name = value`` a
+line, and ``python3 model/jewel_model.py FILE`` recomputes the phases from it. A missing,
+repeated, unknown or unreadable parameter stops the model. Values at tt, 1.2 V, 27 C,
+1.0 GHz and BTRIM 100:
+
+===============================  =============================  ==================
+parameter                        value at tt                    bench
+===============================  =============================  ==================
+unit delays                      98.72, 98.84, 99.17 ps         line
+line phase                       106.82 deg                     line
+\|B\|/\|A\|                      0.9983                         line
+quadrature error of the line     +0.10 deg                      line
+limiter input I/Q                0.733                          path
+I'-Q' separation (AM-PM)         87.41 deg                      path
+Q'/I' at the trunks              1.0021                         path
+trunk third harmonic             -24.9 dBc at -14.4 deg         path
+angle pi24, pi22, pi17, pi22r    0.11, 22.71, 45.32, 67.60 deg  interpolator
+third harmonic added by a cell   -42.0 to -32.7 dBc             interpolator
+pair response to a harmonic      0.684 at 29.2 deg              interpolator
+converter share of a harmonic    0.373 at 41.7 deg              interpolator
+converter delay                  555 ps, +0.25 ps at 0.8 swing  interpolator
+===============================  =============================  ==================
+
+Bench
+-----
+
+The bench runs five ngspice decks in its run folder, one after the other on one thread.
+
+==============  ============================================================  ============
+deck            circuit                                                       CPU at tt
+==============  ============================================================  ============
+line            mux, line, quadrature stage, low-pass and two limiters         6 s
+path            quadrature stage from two equal sines, both limiter paths,     17 to 23 s
+                drivers, trunks, eight interpolators and their converters
+pi              pi24, pi22, pi17 and mirrors from ideal quadrature at the      11 to 12 s
+                trunk amplitude, each with its converter pair
+noise           every stage at its balanced operating point, ``.noise``        4 s
+top             benches/top.sp on the extracted core                           134 to 149 s
+==============  ============================================================  ============
+
+A whole run took 3.1 to 3.2 min of CPU at tt. It prints ``rms_model_deg``, ``rms_top_deg``
+(the top run's RMS step error from measure/phase.py), ``agree_deg`` (their difference,
+row model_agreement) and ``jitter_fs`` (stretch row jitter). It exits 1 and prints none
+of them when a deck fails, a record cannot be read, the top run is rejected as unsettled,
+or the noise check below fails. Without SIGNOFF_FIN it runs at 1.0 GHz.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, so ``jitter_fs`` is an estimate from ``.noise``.
+Each stage is biased at its crossing, both inputs at the common mode that the transient
+benches give, and its differential output noise is integrated from 1 MHz to 50 GHz. That
+noise divided by the stage's slope at its crossing in the transient benches is the stage's
+jitter, and the stages along the path to one output are summed in quadrature: the mux and
+five line units, the quadrature stage with its low-pass, four limiters, the fifth limiter
+with its low-pass, the drivers on a trunk, an interpolator and a converter. The converter
+is taken at its preamplifier output, because the mirror node after it has a gain of
+hundreds at the balanced operating point, which a passing edge does not see. The mirror
+node alone gave 3.15 ps at tt.
+
+The noise deck runs on the Sparse 1.3 solver (``.options sparse``), because ngspice 45
+refuses ``.noise`` under KLU ("Noise simulation is not (yet) supported with 'option
+KLU'"). The bench fails unless the log shows "Using SPARSE 1.3 as Direct Linear Solver".
+The kit's rppd is an r3_cmc OSDI model, so the deck also runs a lone 1 um by 5 um rppd
+carrying 1 uA and the bench fails unless its noise from 0.1 to 1 GHz is within 0.8 to
+1.25 of 4kTR. It gave 1.000 at every corner run.
+
+Results
+-------
+
+``signoff sim signoff/jewel.toml model -j 1`` ran the agreement row at tt and 1.0 GHz and the
+jitter row at every corner at 1.0 GHz. Model figures come from the model on the schematic
+blocks, top figures from the top run on the extracted core.
+
+===========  ==========  ==========  ==========  ============  ===========
+corner       model RMS   top RMS     agreement   jitter (fs)   model steps
+===========  ==========  ==========  ==========  ============  ===========
+tt           0.872 deg   0.989 deg   0.117 deg   1599          1.59 deg
+ss_cold      1.314 deg   1.191 deg   0.123 deg   1509          2.30 deg
+ss_hot       see below
+ff_cold      1.096 deg   0.974 deg   0.122 deg   1326          1.95 deg
+===========  ==========  ==========  ==========  ============  ===========
+
+The agreement row (0.5 deg at tt) is met. The RMS errors agree more closely than the
+phases themselves: at tt the model's phases lie up to 2.6 deg from the top run's (OUT3 and
+OUT11), because the schematic line gives a line phase near 107 deg and a quadrature error
+of -2.5 deg at the trunks where the extracted core gives -1.2 deg, and because the model
+holds the swapped converters exactly half a period apart where the top run has OUT8 at
+179.6 deg. The jitter estimate misses the stretch row's 400 fs at every corner run. Its
+largest share is the fifth limiter with its low-pass (0.74 to 0.83 ps), where the low-pass
+leaves the slowest edge of the path.

@@ -84,6 +84,11 @@ calls this:
 | Icarus Verilog | the test-mode counter inside the tmode bench, through d_cosim |
 | python3 with numpy and pytest | measure/phase.py, the tools and their tests |
 
+The phase-error model and its bench are described in doc/model.rst. Its long records,
+the step error from 0.8 to 1.2 GHz and every BTRIM code at every corner, run outside CI:
+
+    make model-records
+
 `make tmode-constants` runs the tmode bench at typical and writes the ring constants to
 benches/tmode_constants.inc, which the bench includes at every corner.
 
@@ -91,8 +96,8 @@ benches/tmode_constants.inc, which the bench includes at every corner.
 
 signoff/pending lists every row that is not met and every part that is not built yet: the
 mismatch row and the rows of the review of the first cut that need the ac-coupled paths
-and a new converter, the phase-error model, the counter's bench, reset test and flow, the
-drawn core, the datasheet and three planted faults. An ac-coupled candidate of the core
+and a new converter, the counter's bench, reset test and flow, the drawn core, the
+datasheet and the planted logic fault. An ac-coupled candidate of the core
 was built and measured but not adopted, because it missed corner rows that this circuit
 meets. Its three recorded attempts at the mismatch row, and every other design failure,
 are in doc/design_notes.rst.
