@@ -130,7 +130,7 @@ corner       model RMS   top RMS     agreement   jitter (fs)   model steps
 ===========  ==========  ==========  ==========  ============  ===========
 tt           0.872 deg   0.989 deg   0.117 deg   1599          1.59 deg
 ss_cold      1.314 deg   1.191 deg   0.123 deg   1509          2.30 deg
-ss_hot       see below
+ss_hot       0.933 deg   2.076 deg   1.143 deg   2174          1.52 deg
 ff_cold      1.096 deg   0.974 deg   0.122 deg   1326          1.95 deg
 ===========  ==========  ==========  ==========  ============  ===========
 
@@ -139,6 +139,68 @@ phases themselves: at tt the model's phases lie up to 2.6 deg from the top run's
 OUT11), because the schematic line gives a line phase near 107 deg and a quadrature error
 of -2.5 deg at the trunks where the extracted core gives -1.2 deg, and because the model
 holds the swapped converters exactly half a period apart where the top run has OUT8 at
-179.6 deg. The jitter estimate misses the stretch row's 400 fs at every corner run. Its
+179.6 deg. At ss_hot the top run has three outputs out of their slot, a 3.84 deg maximum
+step and a converter skew of 5.5 deg, while the model gives 1.52 deg. The model does not
+follow that failure, because its converter parameters come from a converter driven by one
+clean pi24 output. The agreement row is judged at tt alone. The jitter estimate misses the stretch row's 400 fs at every corner run. Its
 largest share is the fifth limiter with its low-pass (0.74 to 0.83 ps), where the low-pass
 leaves the slowest edge of the path.
+
+Planted fault
+-------------
+
+tests/faults/fault_circuit_model.patch draws the tail of pair b in jwl_pi17 with 15
+positions in place of 17. Row interpolator_angle_17 catches it in the pi bench: on a
+patched copy the angle was 42.57 to 43.03 deg over the four corners against 44 to 46 deg
+(45.22 deg unpatched at tt). On the same copy the model bench at tt took a pi17 angle of
+43.05 deg in place of 45.32 deg and its RMS error rose from 0.87 to 1.68 deg.
+
+Long records
+------------
+
+``make model-records`` runs the model alone on its block benches, without the top run and
+the noise, and writes a table of each record to build/records. Every figure below comes
+from the model, none from a top run. Both records ran with the decks and the model of commit
+3b26117, at BTRIM 100 unless stated, and no point failed.
+
+The step error against frequency (``make model-sweep``) ran at tt from 0.8 to 1.2 GHz in
+10 MHz steps, 41 points, 23.6 min of CPU.
+
+==========  ================  ===========  ========================
+fin (GHz)   max step (deg)    RMS (deg)    RMS at interpolator out
+==========  ================  ===========  ========================
+0.80        1.48              1.20         2.28
+0.85        1.46              0.99         2.12
+0.90        1.58              0.92         2.09
+0.95        1.56              0.86         2.00
+1.00        1.59              0.87         1.93
+1.05        1.56              0.90         1.83
+1.10        1.62              0.99         1.81
+1.15        1.65              1.08         1.77
+1.20        1.71              1.16         1.75
+==========  ================  ===========  ========================
+
+Over all 41 points the maximum step lies between 1.45 and 1.71 deg and the RMS error
+between 0.86 and 1.20 deg, its least near 0.98 GHz. The RMS error at the interpolator
+outputs falls from 2.28 to 1.75 deg as the frequency rises.
+
+Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points. Each
+point ran twice, once for each of the bench's two rows, and model/records.py checks that
+both runs gave the same figures.
+
+=======  ==========================================  ==========================================
+BTRIM    max step, tt / ss_cold / ss_hot / ff_cold   RMS, tt / ss_cold / ss_hot / ff_cold
+=======  ==========================================  ==========================================
+000      0.85 / 2.03 / 1.60 / 1.13                   0.44 / 1.24 / 0.92 / 0.67
+001      0.99 / 2.14 / 1.35 / 1.41                   0.58 / 1.28 / 0.78 / 0.81
+010      1.27 / 2.23 / 1.28 / 1.65                   0.71 / 1.30 / 0.83 / 0.93
+011      1.46 / 2.28 / 1.41 / 1.83                   0.80 / 1.31 / 0.89 / 1.03
+100      1.59 / 2.30 / 1.52 / 1.95                   0.87 / 1.31 / 0.93 / 1.10
+101      1.67 / 2.29 / 1.59 / 2.00                   0.92 / 1.31 / 0.96 / 1.14
+110      1.73 / 2.26 / 1.64 / 1.99                   0.97 / 1.30 / 0.98 / 1.18
+111      1.77 / 2.21 / 1.67 / 1.93                   1.01 / 1.28 / 0.99 / 1.22
+=======  ==========================================  ==========================================
+
+The lower codes give the lower step errors at tt and ff_cold, and ss_cold stays between
+2.0 and 2.3 deg at every code. The model sees no failure of the circuit at any code, and
+the top run at these points was not made.

@@ -36,8 +36,18 @@ def main(argv=None):
         print(f"records.py: no model run under {args.folder}", file=sys.stderr)
         return 1
 
+    # a run without a frequency is at 1.0 GHz, so two rows can ask for the same point;
+    # a point is printed once, failed if any of its runs failed
+    points = {}
+    for corner, fin, btrim, figures, outcome in found:
+        kept = points.setdefault((corner, fin, btrim), (figures, outcome))
+        if outcome and not kept[1]:
+            points[(corner, fin, btrim)] = (figures, outcome)
+        elif not outcome and not kept[1] and any(figures[name] != kept[0][name] for name in COLUMNS):
+            points[(corner, fin, btrim)] = (figures, "two runs of this point differ")
+
     print("corner fin_ghz btrim " + " ".join(COLUMNS) + " outcome")
-    for corner, fin, btrim, figures, outcome in sorted(found, key=lambda run: (run[0], run[1], run[2])):
+    for (corner, fin, btrim), (figures, outcome) in sorted(points.items()):
         values = " ".join(figures.get(column, "-") for column in COLUMNS)
         print(f"{corner} {fin / 1e9:.3f} {btrim:03b} {values} {outcome or 'ok'}")
     return 0
