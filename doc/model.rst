@@ -186,7 +186,7 @@ outputs falls from 2.28 to 1.75 deg as the frequency rises.
 
 Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points. Each
 point ran twice, once for each of the bench's two rows, and model/records.py checks that
-both runs gave the same figures.
+both runs gave the same figures. The 64 runs took 45.5 min of CPU.
 
 =======  ==========================================  ==========================================
 BTRIM    max step, tt / ss_cold / ss_hot / ff_cold   RMS, tt / ss_cold / ss_hot / ff_cold
