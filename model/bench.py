@@ -201,12 +201,11 @@ def interpolator_bench(sim, path):
     real, imaginary = np.linalg.solve(matrix, moved)
     return {
         "angles_deg": {"pi24": angle("k24"), "pi22": angle("k22"), "pi17": angle("k17"), "pi22r": angle("k22r")},
-        "crossing_angles_deg": {name: wrap(crossing_angle(name) - (edge_lag_deg(time, wave["vk17"], 0.0, fin) + wrap(
+        "crossing_angles_deg": {name.replace("k", "pi"): wrap(crossing_angle(name) - (edge_lag_deg(time, wave["vk17"], 0.0, fin) + wrap(
             edge_lag_deg(time, wave["vk17m"], 0.0, fin), edge_lag_deg(time, wave["vk17"], 0.0, fin) - 90.0)) / 2)
             for name in ("k24", "k22", "k17", "k22r")},
         "cell_h3": {"pi24": cells_h3["k24"], "pi22": cells_h3["k22"], "pi17": cells_h3["k17"], "pi22r": cells_h3["k22r"]},
         "pair_h3_gain": complex(np.mean(gains)),
-        "pair_h3_gain_spread": abs(gains[0] - gains[1]),
         "converter_h3_gain": complex(real, imaginary),
         "converter_delay_ps": 1e12 * base / 360.0 / fin,
         "converter_delay_slope_ps": 1e12 * (converter_lag("kl") - base) / 360.0 / fin,
@@ -379,6 +378,8 @@ def report(result):
     print(f"  trunk third harmonic {20 * math.log10(abs(parameters.trunk_h3_i)):.2f} dBc")
     print("  interpolator angles " + ", ".join(f"{name} {value:.3f}" for name, value in result["pi"]["angles_deg"].items())
           + " deg")
+    print("  interpolator angles by crossing " + ", ".join(
+        f"{name} {value:.3f}" for name, value in result["pi"]["crossing_angles_deg"].items()) + " deg")
     print(f"  converter third-harmonic share {abs(parameters.converter_h3_gain):.3f}, "
           f"delay {result['pi']['converter_delay_ps']:.1f} ps")
     print("model phases: " + " ".join(f"{value:.2f}" for value in result["theta"]))
