@@ -56,9 +56,12 @@ ss_cold, ss_hot and ff_cold.
      - risks testmode_delay
      - The tmode bench holds only what the ring sees, with the counter in d_cosim, and
        stops after VALID.
-     - .ci/run prints the CPU time of the longest ngspice runs. The make target that runs
-       tmode on the whole top is not built yet.
-     - Run. Longest run 341 s (tmode, ff_cold), top runs up to 336 s (ss_cold), against budgets of 3 minutes for top and 10 for tmode. The same runs took about 25 % less CPU time in an earlier run on the same machine.
+     - .ci/run prints the CPU time of the longest ngspice runs. make tmode-top runs the
+       whole macro in test mode once per corner beside the reduced bench
+       (doc/tmode_top.rst).
+     - Run. The whole macro in test mode took 12 to 23 minutes of wall time a corner on a
+       shared machine, and its CODE agreed with the reduced bench's within one count at
+       every corner (141 against 142 at tt). CI keeps the reduced bench.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay
