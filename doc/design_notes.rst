@@ -317,6 +317,14 @@ Converters lost outputs behind the extracted core
    and 121 s at tt and 1.0 GHz with a 6 ps step), so CPU time no longer keeps the top
    rows off the drawn core.
 
+Mismatch run at ss_cold
+   For the record, `signoff sim signoff/jewel.toml top --corner ss_cold --samples 20` (commit
+   513c112, schematic core with the wire estimates, 1.0 GHz) gave a settled output set in
+   1 of the 20 samples, with 3 outputs in their slot and a 55.96 deg maximum step; the other
+   samples kept 0 to 4 outputs in their slot, and two gave no I' crossing at all. The
+   nominal run at the same point gave 16 outputs and a 1.68 deg maximum step. The paths'
+   offsets add up through the five dc-coupled limiters (FC11) at ss_cold as at tt.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of
