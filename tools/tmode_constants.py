@@ -13,8 +13,8 @@ class RunError(Exception):
     pass
 
 
-def figures(log):
-    """The figures that the ring constants rest on, from the run.log of one tmode run."""
+def read_figures(log, needed):
+    """Every 'name = number' of one run.log, failing on a broken run or a missing name."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError as error:
@@ -27,9 +27,15 @@ def figures(log):
             found[name] = float(value)
         except ValueError:
             raise RunError(f"{log}: {name} = {value} is not a number")
-    missing = [name for name in NEEDED if name not in found]
+    missing = [name for name in needed if name not in found]
     if missing:
         raise RunError(f"{log} prints no {', '.join(missing)}")
+    return found
+
+
+def figures(log):
+    """The figures that the ring constants rest on, from the run.log of one tmode run."""
+    found = read_figures(log, NEEDED)
     if not all(0 < found[name] < 1000 for name in NEEDED):
         raise RunError(f"{log}: delays out of range: " + ", ".join(f"{name} = {found[name]}" for name in NEEDED))
     return found

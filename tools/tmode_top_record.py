@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tmode_constants import FIGURE, BROKEN, RunError
+from tmode_constants import RunError, read_figures
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 NEEDED = ("code", "td_line_ps", "td_code_ps", "delay_err_pct")
@@ -15,19 +15,7 @@ def figures(folder):
     logs = sorted(Path(folder).glob("spec/tmode/*/run.log"))
     if len(logs) != 1:
         raise RunError(f"{folder} holds {len(logs)} tmode runs, one expected")
-    text = logs[0].read_text(errors="replace")
-    if broken := BROKEN.findall(text):
-        raise RunError(f"{logs[0]}: {broken[0].strip()}")
-    found = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise RunError(f"{logs[0]}: {name} = {value} is not a number")
-    missing = [name for name in NEEDED if name not in found]
-    if missing:
-        raise RunError(f"{logs[0]} prints no {', '.join(missing)}")
-    return found
+    return read_figures(logs[0], NEEDED)
 
 
 def commit():
