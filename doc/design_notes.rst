@@ -188,8 +188,9 @@ Leak through the off mux input
 
 Counter window opened at reset
    The synchroniser's reset value looked like a TCLK low, so the window
-   opened at reset release and CODE read 290. The window control now waits
-   two RCLK cycles before it trusts the synchroniser.
+   opened at reset release and CODE read 290. The synchronisers now hold TCLK
+   inverted, so their reset value reads as a high level and a window opens
+   only on a rise after a sampled low.
 
 Start-up bench run time
    With a 2 ps step and 1100 ns the start-up deck ran for over 5 minutes at

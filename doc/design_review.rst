@@ -77,10 +77,11 @@ ss_cold, ss_hot and ff_cold.
      - The first prescaler stage is a bare toggle, and RCLK is gated by the kit's
        clock-gate cell.
      - Row flow_setup.
-     - Open, listed. The first stage's toggle loop meets 0.65 ns with 0.11 ns of slack at the
-       slow corner with the 5 % derate, but every next-state path of the window control misses
-       by 0.08 to 0.16 ns (flow_setup -0.162 ns). A flip-flop's clock-to-Q and setup take about
-       0.52 ns of the period there, which leaves room for one inverter.
+     - Met. The window control now has a single NAND or NOR of flop outputs in each next
+       state, and the kit's flops with both outputs supply each polarity. A run of the flow
+       bench alone gave flow_setup 0.0105 ns at the slow corner with the 5 % derate, flow_hold
+       0.124 ns and no violations. The tightest paths are the NOR stages and the clock gate's
+       enable, with 0.01 to 0.03 ns, and the first prescaler stage meets with 0.10 ns.
    * - DR9
      - Two limiters cannot bring the I/Q ratio within 3 % for a 120° line at ss_hot.
      - blocks step_error, rms_error

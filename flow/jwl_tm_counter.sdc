@@ -23,13 +23,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# TCLK is asynchronous and enters the two-flop synchroniser, so it gets a one-period bound
-# instead of an input delay
+# TCLK is asynchronous and enters two two-flop synchronisers, one for each end of the
+# window, so it gets a one-period bound instead of an input delay
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports TCLK]
 set_false_path -hold -from [get_ports TCLK]
 
 # RST_N and TEST are static during a measurement. Every flop leaves reset idle, with the
-# gate closed and the state machine waiting for sync_ready, so their release is not timed.
+# gate closed and the window control waiting for a sampled TCLK low, so their release is
+# not timed.
 set_false_path -from [get_ports {RST_N TEST}]
 
 # outputs

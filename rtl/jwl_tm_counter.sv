@@ -9,75 +9,95 @@ module jwl_tm_counter (
     output logic       VALID
 );
 
-  typedef enum logic [2:0] {
-    WAIT_LOW,
-    WAIT_RISE,
-    COUNT_HIGH,
-    COUNT_LOW,
-    SETTLE,
-    DONE
-  } state_t;
-
   // TEST low clears everything. Both pins are static during a measurement, so the
   // combined reset is asserted asynchronously and every flop below starts idle.
   logic clear_n;
   assign clear_n = RST_N & TEST;
 
-  // tclk into the rclk domain, two flops
-  // The synchroniser's reset value is not a sample of TCLK, so the window control ignores
-  // it until two edges after reset, when sync_ready has filled.
-  logic tclk_meta, tclk_sync;
-  logic [1:0] sync_ready;
+  // tclk into the rclk domain
+  // Each end of the window has a two-flop synchroniser of its own, so that every flop
+  // output below drives one or two gates. The two may resolve a sample differently, which
+  // moves that end by one RCLK period as a single synchroniser would. TCLK is held
+  // inverted, so the reset value reads as a high level and a window can start only after
+  // a low level has been sampled.
+  logic open_meta_n, close_meta_n;
+  logic open_sync_n, close_sync, close_sync_n;
 
   always_ff @(posedge RCLK or negedge clear_n) begin
     if (!clear_n) begin
-      tclk_meta  <= 1'b0;
-      tclk_sync  <= 1'b0;
-      sync_ready <= 2'b00;
+      open_meta_n  <= 1'b0;
+      close_meta_n <= 1'b0;
     end else begin
-      tclk_meta  <= TCLK;
-      tclk_sync  <= tclk_meta;
-      sync_ready <= {sync_ready[0], 1'b1};
+      open_meta_n  <= ~TCLK;
+      close_meta_n <= ~TCLK;
     end
   end
 
-  // window control
-  // The window opens and closes on the synchronised TCLK rising edge, so both ends see the
-  // same latency and the count is one TCLK period to within one RCLK period. A low level
-  // must be seen first, so a TCLK that is high when reset is released starts nothing.
-  state_t state;
-  logic run;
-  logic [1:0] settle;
+  jwl_tm_flop open_sync_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(open_meta_n), .q(open_sync_n), .q_n()
+  );
 
+  jwl_tm_flop close_sync_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(close_meta_n), .q(close_sync_n), .q_n(close_sync)
+  );
+
+  // window control
+  // Each next state is a single NAND or NOR of flop outputs, true or complement, because
+  // clock-to-Q and setup leave room for about one gate in 0.65 ns at the slow corner. The
+  // rise that opens the window and the rise that closes it take the same three stages to
+  // reach run, so the count is one TCLK period to within one RCLK period. Every flop
+  // clears to 0, which is the idle state of each signal as it is stored.
+  logic last_low_n, low_while_open_n;
+  logic start_n, stop_n;
+  logic opened_n, opened_copy_n, closed, closed_n;
+  logic run;
+  logic [3:0] settle;
+
+  // TCLK low in the last cycle, and the same while the window is open
+  jwl_tm_flop last_low_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(open_sync_n), .q(), .q_n(last_low_n)
+  );
+
+  jwl_tm_flop low_while_open_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(close_sync | opened_copy_n)), .q(),
+      .q_n(low_while_open_n)
+  );
+
+  // synchronised TCLK rise, every one and the one that closes the window
+  jwl_tm_flop start_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(open_sync_n | last_low_n)), .q(), .q_n(start_n)
+  );
+
+  jwl_tm_flop stop_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(close_sync_n | low_while_open_n)), .q(),
+      .q_n(stop_n)
+  );
+
+  // window state, held until the next clear
+  // opened has a copy, so that neither drives more than two gates
+  jwl_tm_flop opened_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(opened_n & start_n)), .q(), .q_n(opened_n)
+  );
+
+  jwl_tm_flop opened_copy_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(opened_copy_n & start_n)), .q(), .q_n(opened_copy_n)
+  );
+
+  jwl_tm_flop closed_flop (
+      .clk(RCLK), .clear_n(clear_n), .d(~(closed_n & stop_n)), .q(closed), .q_n(closed_n)
+  );
+
+  // gate enable and VALID
+  // CODE settles through the ripple stages for four periods after the gate closes.
   always_ff @(posedge RCLK or negedge clear_n) begin
     if (!clear_n) begin
-      state  <= WAIT_LOW;
       run    <= 1'b0;
-      settle <= 2'd0;
+      settle <= 4'd0;
       VALID  <= 1'b0;
     end else begin
-      case (state)
-        WAIT_LOW:   if (sync_ready[1] && !tclk_sync) state <= WAIT_RISE;
-        WAIT_RISE:
-          if (tclk_sync) begin
-            state <= COUNT_HIGH;
-            run   <= 1'b1;
-          end
-        COUNT_HIGH: if (!tclk_sync) state <= COUNT_LOW;
-        COUNT_LOW:
-          if (tclk_sync) begin
-            state <= SETTLE;
-            run   <= 1'b0;
-          end
-        SETTLE: begin
-          settle <= settle + 2'd1;
-          if (settle == 2'd3) begin
-            state <= DONE;
-            VALID <= 1'b1;
-          end
-        end
-        default: state <= DONE;
-      endcase
+      run    <= ~(opened_n | closed);
+      settle <= {settle[2:0], closed};
+      VALID  <= settle[3];
     end
   end
 
@@ -121,5 +141,24 @@ module jwl_tm_counter (
   end
 
   assign CODE = {groups, prescaler};
+
+endmodule
+
+// kit flop with both outputs, so that no next state needs an inverter
+module jwl_tm_flop (
+    input  logic clk,
+    input  logic clear_n,
+    input  logic d,
+    output logic q,
+    output logic q_n
+);
+
+  sg13g2_dfrbp_1 flop (
+      .CLK(clk),
+      .RESET_B(clear_n),
+      .D(d),
+      .Q(q),
+      .Q_N(q_n)
+  );
 
 endmodule
