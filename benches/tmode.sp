@@ -2,7 +2,8 @@ jwl test-mode bench
 .include cells/jwl_line.spice
 .param running=0
 .param freq=1e9
-.param tstop=235n
+* valid rises up to about ten ring periods after the window closes at 220 ns
+.param tstop=240n
 
 * ring constants from the tt run of this bench (make tmode-constants), held for every corner
 .include tmode_constants.inc

@@ -4,7 +4,8 @@ jwl test-mode bench, whole macro
 .include cells/jwl_top.spice
 .param running=0
 .param freq=1e9
-.param tstop=235n
+* valid rises up to about ten ring periods after the window closes at 220 ns
+.param tstop=240n
 
 * the reduced bench's ring constants, so that the two codes compare
 .include tmode_constants.inc

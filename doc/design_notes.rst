@@ -188,8 +188,9 @@ Leak through the off mux input
 
 Counter window opened at reset
    The synchroniser's reset value looked like a TCLK low, so the window
-   opened at reset release and CODE read 290. The window control now waits
-   two RCLK cycles before it trusts the synchroniser.
+   opened at reset release and CODE read 290. The synchronisers now hold TCLK
+   inverted, so their reset value reads as a high level and a window opens
+   only on a rise after a sampled low.
 
 Start-up bench run time
    With a 2 ps step and 1100 ns the start-up deck ran for over 5 minutes at
@@ -430,3 +431,15 @@ Why the candidate was not adopted
    ss_cold at 1.1 GHz, and with the duty-cycle converter the RMS error at ff_cold and
    0.9 GHz was 2.73 deg and ss_cold and ss_hot did not settle within 20 ns. The first cut
    meets every corner row with room, so it stays the macro until a candidate does.
+
+Window control missed 0.65 ns at the slow corner
+   The first flow run gave flow_setup -0.162 ns: every next-state path of the
+   window-control state machine missed the 0.65 ns RCLK period by 0.08 to
+   0.16 ns at the slow corner with the 5 % derate. A flop's clock-to-Q and
+   setup take about 0.52 ns there, which leaves room for one gate, and the
+   encoded state machine had two to four levels of logic. The review's DR8
+   had looked only at the prescaler's first stage. The window control is now
+   one flop per signal, each next state a single NAND or NOR of flop outputs,
+   with the kit's flops that give both outputs and a synchroniser for each end
+   of the window; VALID comes four RCLK periods later than before, so the
+   tmode benches run to 240 ns.
