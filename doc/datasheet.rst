@@ -148,7 +148,10 @@ listed, with its figure.
 
 .. include:: datasheet_rows.rst
 
-The output phases, step error against frequency and output duty cycle over the corners:
+The output phases at 1.0 GHz at each corner, the step error against frequency and the
+output duty cycle. The step-error curve is the model's record at tt from 0.8 to 1.2 GHz in
+10 MHz steps (doc/model_sweep.txt, ``make model-sweep``, model figures), drawn with the
+top runs' maximum step at 0.9, 1.0 and 1.1 GHz at each corner (schematic figures):
 
 .. image:: datasheet_phases.png
 

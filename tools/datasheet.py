@@ -206,6 +206,42 @@ def frequency_plot(runs, name, label, limit, path, run):
     save(figure, path, run)
 
 
+def sweep_record(path):
+    """[(fin, max step, RMS)] of the model's frequency record (make model-sweep), points that ran."""
+    points = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("#") or words[0] == "corner":
+            continue
+        if len(words) < 7:
+            raise DataError(f"{path}: cannot read the line '{line}'")
+        if words[6] == "ok":
+            points.append((float(words[1]), float(words[3]), float(words[4])))
+    if not points:
+        raise DataError(f"{path} holds no point that ran")
+    return sorted(points)
+
+
+def step_plot(runs, sweep, path, run):
+    """Step error against frequency: the model's record at tt and the top runs at each corner."""
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot([fin for fin, _, _ in sweep], [step for _, step, _ in sweep], color="black",
+              linewidth=1, label="model, tt, maximum")
+    axis.plot([fin for fin, _, _ in sweep], [rms for _, _, rms in sweep], color="black",
+              linewidth=1, linestyle=":", label="model, tt, RMS")
+    for corner in CORNERS:
+        points = sorted((fin, figures.get("step_err_deg", math.nan)) for (c, fin, duty, sample), figures
+                        in runs.items() if c == corner and duty == 0.5 and sample is None)
+        axis.plot([fin / 1e9 for fin, _ in points], [value for _, value in points], marker="o",
+                  linestyle="", label=f"top, {corner}, maximum")
+    axis.axhline(5, color="red", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xlabel("input frequency (GHz)")
+    axis.set_ylabel("step error (deg)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    save(figure, path, run)
+
+
 def mismatch_plot(runs, path, run):
     samples = [figures for (corner, fin, duty, sample), figures in runs.items() if sample is not None]
     steps = [figures["step_err_deg"] for figures in samples
@@ -253,6 +289,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet tables and curves from signoff runs.")
     parser.add_argument("--macro", required=True, help="signoff run folder of signoff/jewel.toml")
     parser.add_argument("--core", required=True, help="signoff run folder of signoff/jewel_core.toml")
+    parser.add_argument("--sweep", required=True, help="the model's frequency record, make model-sweep")
     parser.add_argument("--run", required=True, help="the run's name, as the datasheet cites it")
     parser.add_argument("--out", default="doc", help="folder to write to")
     args = parser.parse_args(argv)
@@ -263,8 +300,8 @@ def main(argv=None):
         (out / "datasheet_rows.rst").write_text(row_table(tables, rows, args.run))
         runs = top_runs(args.macro)
         phase_plot(runs, out / "datasheet_phases.png", args.run)
-        frequency_plot(runs, "step_err_deg", "maximum step error (deg)", 5,
-                       out / "datasheet_step.png", args.run)
+        step_plot(runs, sweep_record(args.sweep), out / "datasheet_step.png",
+                  f"{args.run}; model record {args.sweep}")
         frequency_plot(runs, "duty_dev_pct", "duty-cycle deviation (%)", 4,
                        out / "datasheet_duty.png", args.run)
         mismatch_plot(runs, out / "datasheet_mismatch.png", args.run)
