@@ -6,9 +6,10 @@ jwl core bench
 .param tstop={12n + 4/freq}
 .csparam tper={1/freq}
 .csparam tstop={tstop}
-* 6 ps largest step: against 3 ps it moved the maximum step by 0.005 deg (top) and
-* 0.013 deg (core), at tt and 1.0 GHz, for 60 % of the CPU; 10 ps moved it by 0.7 deg
-.tran 1p {tstop} 0 6p
+* 4 ps largest step, as in the top bench, where 6 ps misread the step and duty error at
+* ss_hot and 1.1 GHz (design notes); here 6 ps read 2.85 deg at ss_hot and 1.1 GHz against
+* 2.74 deg at 4 ps, and 3.27 against 3.29 deg at ss_cold and 1.1 GHz
+.tran 1p {tstop} 0 4p
 
 vdd vdd 0 {vdd}
 iref iref 0 50u

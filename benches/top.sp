@@ -9,9 +9,11 @@ jwl top bench
 .csparam tper={1/freq}
 .csparam tstop={tstop}
 .csparam supply={vdd}
-* 6 ps largest step: against 3 ps it moved the maximum step by 0.005 deg (top) and
-* 0.013 deg (core), at tt and 1.0 GHz, for 60 % of the CPU; 10 ps moved it by 0.7 deg
-.tran 1p {tstop} 0 6p
+* 4 ps largest step. 6 ps moved the maximum step by only 0.005 deg at tt and 1.0 GHz, but at
+* ss_hot and 1.1 GHz, where the converters follow the smallest inputs, it read 3.23 deg of
+* step and 4.14 % of duty error against 2.21 deg and 2.19 % at 3 and 4 ps (design notes);
+* 4 ps costs 20 % more CPU than 6 ps
+.tran 1p {tstop} 0 4p
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -247,6 +247,16 @@ Converter bench on ideal sines
    trunks come from five driver units each, with all eight interpolators on the trunks
    and two converters on the output.
 
+Flow bench failed under make -j2
+   The clean-clone CI run of commit 1e7c9c1 gave no flow figures: the stock flow stopped
+   at once with "No rule to make target 2_1_floorplan.sdc". Run alone, flow/run.sh
+   passed. .ci/run starts the sign-off through `make -j2 test`, and the outer make's
+   MAKEFLAGS (the parallel flag and its jobserver) reached the flow's own make, which
+   then started steps out of order. Setting MAKEFLAGS=" -j2" MAKELEVEL=1 by hand gave the
+   same failure. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls
+   the flow, and passed with the same settings (setup 0.0105 ns, hold 0.1236 ns, no
+   violations).
+
 Drawn core
 ----------
 
@@ -302,6 +312,18 @@ Extracted core bench ran out of time in CI
    same figures to the last printed digit (tt, 1.0 GHz: 2.5473 deg; ss_cold, 0.9 GHz:
    2.4167 deg), and a run took 128 s of CPU at tt and 115 s at ss_cold, against 363 and
    786 s before.
+
+Top bench step of 6 ps misread the slowest corner
+   The clean-clone CI run of commit 1e7c9c1 missed duty_cycle, a row met before: 4.14 %
+   at ss_hot and 1.1 GHz, with 3.23 deg of maximum step and 5.51 deg of INL there, where
+   the CI run of 2796856 had at most 3.21 %, 2.21 deg and 2.38 deg over the corners. The
+   circuit had not changed; the top bench's largest step had gone from 3 to 6 ps, after a
+   comparison at tt and 1.0 GHz alone, where the two differ by 0.005 deg. At ss_hot and
+   1.1 GHz the interpolators give the converters their smallest inputs (124 mV) and the
+   slowest edges, and a 6 ps step misplaces those crossings. Runs of that point alone
+   with `signoff sim` gave 2.21 deg and 2.19 % at both 3 and 4 ps. The top and core
+   benches now take 4 ps, which cost 147 s of CPU at tt against 123 s at 6 ps. A step
+   size is now checked at the corner with the slowest edges, not only at typical.
 
 Converters lost outputs behind the extracted core
    With the merged extraction the whole macro could run on the drawn core, and a full

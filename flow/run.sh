@@ -3,6 +3,11 @@ set -eu
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 [ -f "$FLOW_HOME/Makefile" ] || { echo "no OpenROAD flow scripts in $FLOW_HOME" >&2; exit 1; }
 
+# The stock flow runs its steps one after another. Under `make -j2 test` the parallel flags
+# and jobserver of the outer make would reach it and break its step order ("No rule to make
+# target 2_1_floorplan.sdc"), so its make starts with flags of its own.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="$root/build/flow"
 rm -rf "$work"
