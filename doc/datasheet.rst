@@ -140,18 +140,22 @@ Characteristics
 ---------------
 
 The table gives every row of the sign-off, with its least, typical and greatest value over
-the corners and frequencies at which the row is judged. Typical is tt at 1.0 GHz and 50 %
-input duty. The netlist column says whether the figure comes from the schematic (with wire
-loads taken from the drawn core's extraction), the extracted layout of the core, or the
-model. Each figure is a transistor-level simulation unless it says model. A missed row is
-listed, with its figure.
+the corners and frequencies at which the row is judged, from the `signoff run` of
+`.ci/run` on a clean clone of commit f729a65 (tools/datasheet.py, ``make datasheet``).
+Typical is tt at 1.0 GHz and 50 % input duty, or the first tt point of a row that is not
+judged at 1.0 GHz; a row judged on mismatch samples alone has no typical value. The
+netlist column says whether the figure comes from the schematic (with wire loads taken
+from the drawn core's extraction), the extracted layout of the core, the model, the RTL
+or the routed counter. The status is the sign-off's verdict on the row; stretch marks a
+row that the specification gives as a stretch target. Rows judged on 20 mismatch samples give their
+statistic.
 
 .. include:: datasheet_rows.rst
 
 The output phases at 1.0 GHz at each corner, the step error against frequency and the
 output duty cycle. The step-error curve is the model's record at tt from 0.8 to 1.2 GHz in
 10 MHz steps (doc/model_sweep.txt, ``make model-sweep``, model figures), drawn with the
-top runs' maximum step at 0.9, 1.0 and 1.1 GHz at each corner (schematic figures):
+top runs' maximum step from 0.8 to 1.2 GHz at each corner (schematic figures):
 
 .. image:: datasheet_phases.png
 
@@ -159,8 +163,9 @@ top runs' maximum step at 0.9, 1.0 and 1.1 GHz at each corner (schematic figures
 
 .. image:: datasheet_duty.png
 
-The maximum step error under mismatch at tt (20 fixed-seed samples). Samples whose outputs
-did not settle in their slots give no value and are counted in the title:
+The maximum step error under mismatch at tt (20 fixed-seed samples). A sample gives a step
+error when every output settles, in its slot or not; the title counts those that did. In
+the run cited, 13 samples gave none, and the 7 others had 1 to 10 outputs in their slots:
 
 .. image:: datasheet_mismatch.png
 
@@ -199,7 +204,8 @@ corners on an earlier four-unit line (doc/design_notes.rst).
 Power
 -----
 
-The macro draws 23.9 mW at tt, 1.2 V and 1.0 GHz, the load flip-flops excluded (row power).
+The macro draws 23.9 mW at tt, 1.2 V and 1.0 GHz, the load flip-flops excluded (row power,
+schematic, the CI run of f729a65).
 The breakdown below follows from the design currents of each block at tt, not from a
 simulation of each block.
 
@@ -239,8 +245,12 @@ LVS match. The converters, mux and bias are not drawn yet.
 Not met
 -------
 
-The rows marked missed in the table above are not met. The largest are the step error
-under mismatch, where most samples give no settled output because the five limiters of
-each path are dc coupled, and the converter rows, where the first converter takes 555 ps
-at tt against 150 ps. Open items and their figures are listed in signoff/pending, and the
-design failures in doc/design_notes.rst.
+The rows marked missed in the table above are not met, and signoff/pending lists each with
+its figure. The largest are the step error under mismatch, where 13 of the 20 samples give
+no settled output and the other 7 give 18.7 to 50.1 deg, because offsets add up along the
+five dc-coupled limiters of each path (the duty error of I' and Q' has a sigma of 37.4 deg);
+the input-duty rows, where a clock at 45 or 55 % duty loses the outputs for the same
+reason; and the converter rows, where the first converter takes 556 ps at tt against
+150 ps. An ac-coupled candidate core that met the I/Q duty figure but missed corner rows
+that this circuit meets, and three converter candidates, are described in
+doc/design_notes.rst with the other design failures.

@@ -338,7 +338,13 @@ Converters lost outputs behind the extracted core
    bench. The fix is the converter that FC1 asks for, or more trunk swing (FC4). With the
    merged netlist an extracted top run costs about as much CPU as a schematic one (123
    and 121 s at tt and 1.0 GHz with a 6 ps step), so CPU time no longer keeps the top
-   rows off the drawn core.
+   rows off the drawn core. Because a 6 ps step had misread ss_hot and 1.1 GHz on the
+   schematic (above), the extracted macro was run again at 4 ps on commit f729a65 with
+   the core's layout key put back in a scratch copy, through `signoff sim`: at ss_hot 13
+   of 16 outputs were in their slot at 1.0 GHz and 4 at 1.1 GHz, so the loss is the
+   circuit's and not the step's. At tt it gave 16 phases, 1.81 deg of maximum step,
+   0.98 deg RMS and 1.78 % duty error, for 165 s of CPU against 147 s for the schematic
+   core at the same step.
 
 Mismatch run at ss_cold
    For the record, `signoff sim signoff/jewel.toml top --corner ss_cold --samples 20` (commit

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed twice before design work, by readers who had no part in it and who
 worked concrete cases through it by hand. The first review gave DR1 to DR8, the second
 DR9 to DR12. Each finding that held keeps a test or a run in the project. The figures in
-the status column are schematic figures with estimated wire loads, from the `signoff run`
-of `.ci/run` on a clean clone of the commit that added this table (2026-12-22), over tt,
-ss_cold, ss_hot and ff_cold.
+the status column are schematic figures with the wire loads taken from the drawn core's
+extraction, from the `signoff run` of `.ci/run` on a clean clone of commit f729a65, over
+tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ ss_cold, ss_hot and ff_cold.
        low-pass, then a linear driver of five units. measure/phase.py gives 2.47° of
        maximum step for −30 dBc at 45° with the 24:0 to 0:24 weights.
      - Rows limiter_ratio and harmonic (limiter bench); test_third_harmonic.
-     - Open. I/Q ratio after limiting 1.000 to 1.009 (met). Third harmonic -22.9 to -26.7 dBc (missed, listed), yet the top bench meets the step, RMS and INL rows at every corner.
+     - Open. I/Q ratio after limiting 1.000 to 1.020 (met). Third harmonic -25.1 to -29.6 dBc (missed, listed), yet the top bench meets the step, RMS and INL rows at every corner (at most 2.21 deg, 1.24 deg and 2.38 deg).
    * - DR2
      - Units with a gain near 1 neither hold the amplitude along the line nor sustain the
        test ring.
@@ -34,14 +34,14 @@ ss_cold, ss_hot and ff_cold.
      - Units have a small-signal gain of 1.85 or more at every corner.
      - Rows unit_gain and ring_loop_gain (unit bench), line_amplitude (quad bench),
        ring_amplitude (tmode bench).
-     - Met. Unit gain 1.85 to 2.33, ring loop gain 59 to 355, |B|/|A| 0.978 to 0.990, ring amplitude change under 0.16 %.
+     - Met. Unit gain 1.85 to 2.32, ring loop gain 30 to 146, |B|/|A| 0.992 to 1.001, ring amplitude change under 0.14 %.
    * - DR3
      - I and Q cross 90° apart only if B is a delayed copy of A.
      - blocks step_error, rms_error, inl
      - D0 drives BUF as U2 drives U3, and every tap carries the same interpolator-input
        load. The waveform-shape part is DR11.
      - Row quadrature (quad bench, 0.8 to 1.2 GHz).
-     - Open with DR11. 89.65 deg at tt and 1.0 GHz.
+     - Open with DR11. 87.98 deg at tt and 1.0 GHz at the driver outputs.
    * - DR4
      - Unequal interpolator amplitudes and a slow converter slope turn converter offset
        and delay into step error.
@@ -50,7 +50,7 @@ ss_cold, ss_hot and ff_cold.
        tail current, so every interpolator has the same output common mode.
      - Rows interpolator_amplitude, converter_offset, converter_delay and
        step_error_mismatch.
-     - Open. Interpolator outputs 154 to 258 mV (missed at 1.1 GHz), converter offset sigma 5.7 mV and delay change up to 2.7 ps at 1.0 GHz (missed). Mismatch row missed, listed.
+     - Open. Interpolator outputs 124 to 218 mV (missed), converter offset sigma 39.6 mV with the pi24's own offset and delay change up to 2.84 ps (missed). Mismatch row missed, listed.
    * - DR5
      - tmode on the whole top would run for about 55 minutes a corner.
      - risks testmode_delay
@@ -67,7 +67,7 @@ ss_cold, ss_hot and ff_cold.
      - risks testmode_delay
      - The test sequence holds the clock static 2 ns after TEST rises.
      - Row testmode_clock_running (tmode bench at ss_hot with the clock left running).
-     - Met. CODE 184 with the clock held and with it running at ss_hot, delay error 0.02 %.
+     - Met. CODE 129 with the clock held and with it running at ss_hot, delay error 1.91 % in both.
    * - DR7
      - The budget mapped quadrature error and amplitude ratio to step error wrongly.
      - risks rms_error
@@ -90,7 +90,7 @@ ss_cold, ss_hot and ff_cold.
      - blocks step_error, rms_error
      - Four limiters per path.
      - Row limiter_ratio at 0.9 and 1.1 GHz, every corner.
-     - Fixed. Ratio 1.000 to 1.009 at every corner, 0.9 and 1.1 GHz.
+     - Fixed. Ratio 1.000 to 1.020 at every corner, 0.9 and 1.1 GHz.
    * - DR10
      - With Q = A − B, Q leads I and the outputs come in reverse order, which a bench
        that counts a lead as positive would accept.
@@ -104,7 +104,7 @@ ss_cold, ss_hot and ff_cold.
      - blocks step_error, rms_error, inl
      - The same three-pole low-pass on I and Q ahead of the limiters.
      - Row quadrature, now measured after the first limiter.
-     - Open, listed. The separation was 77.4 to 103.8 deg with the low-pass after the limiters only, and is now 88.2 to 96.6 deg over the corners at 0.8 to 1.2 GHz. Six poles met 90 +/- 1.3 deg but starved the limiters at ss_hot.
+     - Open, listed. The separation was 77.4 to 103.8 deg with the low-pass after the limiters only, and 88.2 to 96.6 deg after the first limiter. At the driver outputs (FC7) it is 84.0 to 92.4 deg over the corners at 0.8 to 1.2 GHz. Six poles met 90 +/- 1.3 deg but starved the limiters at ss_hot.
    * - DR12
      - step_error and rms_error are specified on the extracted core but pass on the
        schematic core.

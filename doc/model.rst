@@ -121,32 +121,32 @@ carrying 1 uA and the bench fails unless its noise from 0.1 to 1 GHz is within 0
 Results
 -------
 
-``signoff sim signoff/jewel.toml model -j 1`` ran the agreement row at tt and 1.0 GHz and the
-jitter row at every corner at 1.0 GHz, on commit 1bb5234, whose top run used the extracted
-core (merged fingers). Model figures come from the model on the schematic blocks, top
-figures from that top run. The top deck now takes the schematic core with the wire
-estimates, as the top rows do, and the CPU times above are from the extracted runs.
+The model bench ran in the `signoff run` of `.ci/run` on a clean clone of commit f729a65:
+the agreement row at tt and 1.0 GHz and the jitter row at every corner at 1.0 GHz. Model
+figures come from the model on the schematic blocks, top figures from the bench's own top
+run on the schematic core with the wire loads taken from the drawn core's extraction.
 
-===========  ==========  ==========  ==========  ============  ===========
-corner       model RMS   top RMS     agreement   jitter (fs)   model steps
-===========  ==========  ==========  ==========  ============  ===========
-tt           0.872 deg   0.989 deg   0.117 deg   1599          1.59 deg
-ss_cold      1.314 deg   1.191 deg   0.123 deg   1509          2.30 deg
-ss_hot       0.933 deg   2.076 deg   1.143 deg   2174          1.52 deg
-ff_cold      1.096 deg   0.974 deg   0.122 deg   1326          1.95 deg
-===========  ==========  ==========  ==========  ============  ===========
+===========  ==========  ==========  ==========  ============  ===========  ===========
+corner       model RMS   top RMS     agreement   jitter (fs)   model steps  top steps
+===========  ==========  ==========  ==========  ============  ===========  ===========
+tt           0.872 deg   0.644 deg   0.227 deg   1599          1.59 deg     1.13 deg
+ss_cold      1.314 deg   0.920 deg   0.393 deg   1509          2.30 deg     1.68 deg
+ss_hot       0.933 deg   0.784 deg   0.149 deg   2174          1.52 deg     1.49 deg
+ff_cold      1.096 deg   0.702 deg   0.393 deg   1326          1.95 deg     1.37 deg
+===========  ==========  ==========  ==========  ============  ===========  ===========
 
-The agreement row (0.5 deg at tt) is met. The RMS errors agree more closely than the
-phases themselves: at tt the model's phases lie up to 2.6 deg from the top run's (OUT3 and
-OUT11), because the schematic line gives a line phase near 107 deg and a quadrature error
-of -2.5 deg at the trunks where the extracted core gives -1.2 deg, and because the model
-holds the swapped converters exactly half a period apart where the top run has OUT8 at
-179.6 deg. At ss_hot the top run has three outputs out of their slot, a 3.84 deg maximum
-step and a converter skew of 5.5 deg, while the model gives 1.52 deg. The model does not
-follow that failure, because its converter parameters come from a converter driven by one
-clean pi24 output. The agreement row is judged at tt alone. The jitter estimate misses the stretch row's 400 fs at every corner run. Its
-largest share is the fifth limiter with its low-pass (0.74 to 0.83 ps), where the low-pass
-leaves the slowest edge of the path.
+The agreement row (0.5 deg at tt, aim 0.3 deg) is met with 0.227 deg; it is judged at tt
+alone, and the other corners agree within 0.4 deg. The model gives the larger error at
+every corner. An earlier run of the bench on commit 1bb5234, whose top run used the
+extracted core, gave 0.989 deg of top RMS at tt: at tt the model's phases then lay up to
+2.6 deg from the top run's (OUT3 and OUT11), because the schematic line gives a line phase
+near 107 deg and a quadrature error of -2.5 deg at the trunks where the extracted core
+gives -1.2 deg, and because the model holds the swapped converters exactly half a period
+apart. The model's converter parameters come from a converter driven by one clean pi24
+output, so it does not follow a converter that loses its input (as the top run on the
+extracted core did at ss_hot). The jitter estimate misses the stretch row's 400 fs at
+every corner. Its largest share is the fifth limiter with its low-pass (0.74 to 0.83 ps),
+where the low-pass leaves the slowest edge of the path.
 
 Planted fault
 -------------
@@ -162,11 +162,13 @@ Long records
 
 ``make model-records`` runs the model alone on its block benches, without the top run and
 the noise, and writes a table of each record to build/records. Every figure below comes
-from the model, none from a top run. Both records ran with the decks and the model of commit
-3b26117, at BTRIM 100 unless stated, and no point failed.
+from the model, none from a top run, at BTRIM 100 unless stated, and no point failed.
 
 The step error against frequency (``make model-sweep``) ran at tt from 0.8 to 1.2 GHz in
-10 MHz steps, 41 points, 23.6 min of CPU.
+10 MHz steps, 41 points, first on commit 3b26117 (23.6 min of CPU) and again on commit
+f729a65, which gave the same figures to the four printed digits. ``make model-sweep``
+writes the whole table to doc/model_sweep.txt (generated, with its commit), from which the
+datasheet draws its step-error curve.
 
 ==========  ================  ===========  ========================
 fin (GHz)   max step (deg)    RMS (deg)    RMS at interpolator out
@@ -186,7 +188,9 @@ Over all 41 points the maximum step lies between 1.45 and 1.71 deg and the RMS e
 between 0.86 and 1.20 deg, its least near 0.98 GHz. The RMS error at the interpolator
 outputs falls from 2.28 to 1.75 deg as the frequency rises.
 
-Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points. Each
+Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points, on
+commit 3b26117; the model, its block decks and the cells have not changed since in what
+this record reads. Each
 point ran twice, once for each of the bench's two rows, and model/records.py checks that
 both runs gave the same figures. The 64 runs took 45.5 min of CPU.
 
