@@ -60,8 +60,10 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        whole macro in test mode once per corner beside the reduced bench
        (doc/tmode_top.rst).
      - Run. The whole macro in test mode took 12 to 23 minutes of wall time a corner on a
-       shared machine, and its CODE agreed with the reduced bench's within one count at
-       every corner (141 against 142 at tt). CI keeps the reduced bench.
+       shared machine (at ff_cold, beside a CI run, it once passed the sign-off command's
+       30-minute time-out and ran in 23 minutes on its second try), and its CODE agreed with the
+       reduced bench's within one count at every corner (141 against 142 at tt,
+       doc/tmode_top.rst, commit 198bf66). CI keeps the reduced bench.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay

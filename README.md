@@ -34,31 +34,42 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 
 ## Results
 
-All figures come from the `signoff run` of `.ci/run` on a clean clone of commit 2796856
-(2026-12-23, 2052 s of wall time on 8 cores). The top rows simulate the schematic core
-with the wire loads taken from the drawn core's extraction. Only core_step_error
-simulates the extracted layout. The typical column is tt, 1.2 V, 27 °C and 1.0 GHz. The
-worst column is the worst of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and 1.1 GHz,
-where the row is judged at every corner.
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit f729a65
+(2026-12-23). The top rows simulate the schematic core with the wire loads taken from the
+drawn core's extraction; core_step_error simulates the extracted layout of the core; the
+model row compares the Python model with a top run. Typical is tt, 1.2 V, 27 °C and
+1.0 GHz. The worst column is the worst of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and
+1.1 GHz where the row is judged at every corner. The datasheet (doc/datasheet.rst) gives
+every row.
 
-| figure | limit | typical | worst | bench | netlist |
+| figure | limit | typical | worst | bench | from |
 |---|---|---|---|---|---|
-| outputs in their slot (phases_ok) | 16 | 16 | 16 | top | schematic |
-| maximum step error | 5° | 1.13° | 2.21° (ss_hot, 1.1 GHz) | top | schematic |
-| RMS step error | 2° | 0.64° | 1.24° (ss_cold, 1.1 GHz) | top | schematic |
-| INL | 6° | 1.29° | 2.38° (ss_cold, 1.1 GHz) | top | schematic |
-| 3-sigma step error, 20 mismatch samples | 6° | missed (see below) | | top | schematic |
-| duty-cycle deviation | 4 % | 1.55 % | 3.21 % (ss_cold, 1.1 GHz) | top | schematic |
-| supply power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops excluded | 28 mW | 23.9 mW | | top | schematic |
-| test-mode delay error | 8 % | 0.20 % | 1.91 % (ss_hot) | tmode | schematic |
-| bias loop phase margin, whole macro on VBN | 60° | 84.4° | 82.3° (ff_cold) | loop | schematic |
-| start-up time | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup | schematic |
-| maximum step error at the interpolator outputs | 5° | 2.55° | 3.29° (ss_cold, 1.1 GHz) | core | extracted |
+| outputs in their slot (function) | 16 | 16 | 16 | top | schematic |
+| maximum step error (step_error) | 5° | 1.13° | 2.21° (ss_hot, 1.1 GHz) | top | schematic |
+| RMS step error (rms_error) | 2° | 0.64° | 1.24° (ss_cold, 1.1 GHz) | top | schematic |
+| INL (inl) | 6° | 1.29° | 2.38° (ss_cold, 1.1 GHz) | top | schematic |
+| maximum step error at the interpolator outputs (core_step_error) | 5° | 2.54° | 3.29° (ss_cold, 1.1 GHz) | core | extracted |
+| 3-sigma step error, 20 mismatch samples (step_error_mismatch) | 6° | missed: 13 samples unsettled, 7 at 18.7 to 50.1° | | top | schematic |
+| duty-cycle deviation (duty_cycle) | 4 % | 1.55 % | 3.22 % (ss_cold, 1.1 GHz) | top | schematic |
+| power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops on their own supply (power) | 28 mW | 23.9 mW | | top | schematic |
+| test-mode delay error (testmode_delay) | 8 % | 0.20 % | 1.91 % (ss_hot) | tmode | schematic |
+| bias loop phase margin, whole macro on VBN (bias_stability) | 60° | 84.4° | 82.3° (ff_cold) | loop | schematic |
+| start-up time (startup) | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup | schematic |
+| model against top run, RMS step error (model_agreement) | 0.5° | 0.23° | | model | model and schematic |
+| added jitter, stretch target (jitter) | 400 fs | 1599 fs | 2174 fs (ss_hot) | model | estimate from .noise |
+| counter bench failures and unknowns after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | logic | RTL in Icarus |
+| counter setup and hold slack, 0.65 ns, 5 % derate (flow_setup, flow_hold) | 0 ns | 0.0105 and 0.1236 ns | | flow | routed counter |
+| drawn core DRC errors and LVS | 0, match | 0, match | | drc, lvs | layout |
 
-The mismatch row is missed by a wide margin: 13 of the 20 samples gave no settled output,
-and the duty error of I' and Q' has a sigma of 37.3° under mismatch, because the five
-limiters of each path are dc coupled. The converter's delay sigma is 21.7 ps (c2c bench).
-The drawn core (layout below, `make layout-png`) has zero DRC errors and an LVS match.
+The mismatch row is missed by a wide margin, with the rows of the review that need
+ac-coupled I and Q paths and a faster converter (signoff/pending lists each with its
+figure). The five limiters of each path are dc coupled, so offsets add up along them: the
+duty error of I' and Q' has a sigma of 37.4° under mismatch, and an input clock at 45 or
+55 % duty loses the outputs. The converter takes 556 ps at tt against 150 ps, with a delay
+sigma of 22.6 ps. The whole macro on the extracted core keeps its 16 phases at tt, but its
+converters lose outputs at ss_hot, so the top rows still run the schematic core. The
+counter, through the kit's OpenROAD flow, fits a 91.2 by 94.5 µm die with 1822 µm² of
+cells at 58 % utilisation of its core.
 
 ![jwl_core layout](doc/jwl_core_layout.png)
 
@@ -70,39 +81,50 @@ figures:
 
     make top
 
-The tests run the measurement code's unit tests and then the whole sign-off; `.ci/run`
-calls this:
+The tests run the unit tests of the measurement code, the model and the tools, and then
+the whole sign-off of the macro and the drawn core (`make -j2 test`; `.ci/run` calls it,
+and prints its wall time and the longest ngspice runs):
 
     make test
+
+The clean-clone run of commit f729a65 took 1998 s of wall time on 8 cores, beside a
+whole-macro test-mode run; that of commit 1e7c9c1, alone on the machine with a 6 ps step
+in the top bench, took 1376 s. A top run at tt takes about 150 s of CPU on the schematic
+core and 165 s on the extracted core.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make datasheet` | tables and curves of doc/datasheet.rst from the last `signoff run` of each configuration and doc/model_sweep.txt (generated files, committed with tools/datasheet.py) |
+| `make layout`, `make extracted` | the drawn core (layout/jwl_core.py) and its extraction with merged fingers |
+| `make layout-png` | doc/jwl_core_layout.png |
+| `make flow` | the counter through the kit's stock OpenROAD flow, with its slacks and violations |
+| `make tmode-top` | test mode on the whole macro once per corner beside the reduced bench, doc/tmode_top.rst |
+| `make tmode-constants` | the ring constants of benches/tmode_constants.inc from the tmode bench at typical |
+| `make model-records` | the model's long records: `model-sweep` (0.8 to 1.2 GHz in 10 MHz steps, doc/model_sweep.txt) and `model-btrim` (every BTRIM code at every corner); doc/model.rst |
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off command; it runs every bench at every corner and judges the figures. Only SIGNOFF PASS on its last line is signed off |
-| ngspice 45 | every bench, with the IHP SG13G2 PDK under $PDK_ROOT |
-| Icarus Verilog | the test-mode counter inside the tmode bench, through d_cosim |
-| python3 with numpy and pytest | measure/phase.py, the tools and their tests |
-| OpenROAD flow scripts ($FLOW_HOME) | the test-mode counter from RTL to a routed layout, flow/ |
-
-`make flow` takes the counter through the kit's stock OpenROAD flow into build/flow and
-prints its worst setup and hold slack over the slow and fast corners and its violations
-after detailed routing. The flow bench of signoff/jewel.toml runs the same two steps.
-
-The phase-error model and its bench are described in doc/model.rst. Its long records,
-the step error from 0.8 to 1.2 GHz and every BTRIM code at every corner, run outside CI:
-
-    make model-records
-
-`make tmode-constants` runs the tmode bench at typical and writes the ring constants to
-benches/tmode_constants.inc, which the bench includes at every corner.
+| signoff | the project's sign-off command (signoff/jewel.toml for the macro, signoff/jewel_core.toml for the drawn core); it runs every bench at every corner and judges the figures, DRC, LVS and the planted faults. Only SIGNOFF PASS on its last line is signed off |
+| ngspice 45 | every bench, with the IHP SG13G2 kit under $PDK_ROOT |
+| Icarus Verilog | the test-mode counter inside the tmode bench through d_cosim, its logic bench and its reset test |
+| KLayout | the core layout script, its picture, and the kit's DRC deck (run by signoff) |
+| Magic and Netgen | the core's extraction and LVS (run by signoff) |
+| OpenROAD flow scripts ($FLOW_HOME), with Yosys | the counter from RTL to a routed layout, flow/ |
+| python3 with numpy and pytest | measure/phase.py, the model, the tools and their tests (`.ci/run` installs them in build/venv) |
+| matplotlib | the datasheet's curves only (`make datasheet` installs it in build/plotvenv) |
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet: the
-mismatch row and the rows of the review of the first cut that need the ac-coupled paths
-and a new converter, the counter's bench, reset test and flow, the drawn core, the
-datasheet and the planted logic fault. An ac-coupled candidate of the core
-was built and measured but not adopted, because it missed corner rows that this circuit
-meets. Its three recorded attempts at the mismatch row, and every other design failure,
-are in doc/design_notes.rst.
+signoff/pending lists every row that is not met and every part not yet built, each with its
+figure: the mismatch row, the I/Q duty under mismatch, the input-duty rows, quadrature,
+harmonic, interpolator amplitude, the 22:9 interpolator angle and the converter rows; the
+larger interpolator pairs and tails (FC2, FC3), the line's tap loads (FC6), the
+whole-macro start-up bench in CI (FC8) and the top rows on the extracted core (DR12). An
+ac-coupled candidate core met the I/Q duty figure but missed corner rows that this circuit
+meets, so it was not adopted. Its three recorded attempts at the mismatch row, and every
+other design failure, are in doc/design_notes.rst; doc/design_review.rst gives each
+finding of the design review with its test or run and its status.
