@@ -80,8 +80,8 @@ def duty_deviation(high_time, period):
 
 # record
 
-def read_record(path, names):
-    """Time and the named voltages, in the order of names, from a wrdata file."""
+def read_table(path):
+    """Header words and the numbers below them, from a wrdata file."""
     try:
         with open(path) as handle, warnings.catch_warnings():
             warnings.simplefilter("ignore")
@@ -91,7 +91,12 @@ def read_record(path, names):
         raise RecordError(f"cannot read {path}: {error.strerror}")
     except ValueError as error:
         raise RecordError(f"garbled data in {path}: {error}")
+    return header, data
 
+
+def read_record(path, names):
+    """Time and the named voltages, in the order of names, from a wrdata file."""
+    header, data = read_table(path)
     if len(header) < len(names) + 1:
         raise RecordError(f"{path} has {len(header)} columns, {len(names) + 1} expected")
     bare = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header[1:]]

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import warnings
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -76,14 +75,9 @@ class Simulator:
 def read_record(path):
     """Time and the named columns of a wrdata file with one time scale."""
     try:
-        with open(path) as handle, warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    except ValueError as error:
-        raise BenchError(f"garbled data in {path}: {error}")
+        names, data = phase.read_table(path)
+    except phase.RecordError as error:
+        raise BenchError(str(error))
     if len(names) < 2 or names[0] != "time" or data.shape[1] != len(names) or data.shape[0] < 100:
         raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns under {names}")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):

@@ -99,29 +99,16 @@ module jwl_tm_counter_reset_tb;
     endtask
 
     initial begin
-      case (POWER)
-        POWER_CLEARED: begin
-          RST_N = 1'b1;
-          TEST  = 1'b1;
-          clear(1'b0);
-          ring_on = RING == RING_RUNNING;
-        end
-        POWER_UNKNOWN: begin
-          #2ns;
-          RST_N = 1'b1;
-          TEST  = 1'b1;
-          clear(1'b0);
-          ring_on = RING == RING_RUNNING;
-        end
-        default: begin
-          RST_N   = 1'b1;
-          TEST    = 1'b1;
-          ring_on = 1'b1;
-          #20ns;
-          clear(1'b0);
-          ring_on = RING == RING_RUNNING;
-        end
-      endcase
+      // the inputs left unknown for 2 ns, or the counter running for 20 ns, before the clear
+      if (POWER == POWER_UNKNOWN) #2ns;
+      RST_N = 1'b1;
+      TEST  = 1'b1;
+      if (POWER == POWER_RUNNING) begin
+        ring_on = 1'b1;
+        #20ns;
+      end
+      clear(1'b0);
+      ring_on = RING == RING_RUNNING;
 
       #10ps;
       armed = 1'b1;
