@@ -322,7 +322,8 @@ Top bench step of 6 ps misread the slowest corner
    1.1 GHz the interpolators give the converters their smallest inputs (124 mV) and the
    slowest edges, and a 6 ps step misplaces those crossings. Runs of that point alone
    with `signoff sim` gave 2.21 deg and 2.19 % at both 3 and 4 ps. The top and core
-   benches now take 4 ps, which cost 147 s of CPU at tt against 123 s at 6 ps. A step
+   benches now take 4 ps, which cost 147 s of CPU at tt against 123 s at 6 ps, both run
+   beside other runs. A step
    size is now checked at the corner with the slowest edges, not only at typical.
 
 Converters lost outputs behind the extracted core
@@ -344,7 +345,7 @@ Converters lost outputs behind the extracted core
    of 16 outputs were in their slot at 1.0 GHz and 4 at 1.1 GHz, so the loss is the
    circuit's and not the step's. At tt it gave 16 phases, 1.81 deg of maximum step,
    0.98 deg RMS and 1.78 % duty error, for 165 s of CPU against 147 s for the schematic
-   core at the same step.
+   core at the same step, both beside other runs.
 
 Mismatch run at ss_cold
    For the record, `signoff sim signoff/jewel.toml top --corner ss_cold --samples 20` (commit

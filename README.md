@@ -87,10 +87,10 @@ and prints its wall time and the longest ngspice runs):
 
     make test
 
-The clean-clone run of commit f729a65 took 1998 s of wall time on 8 cores, beside a
-whole-macro test-mode run; that of commit 1e7c9c1, alone on the machine with a 6 ps step
-in the top bench, took 1376 s. A top run at tt takes about 150 s of CPU on the schematic
-core and 165 s on the extracted core.
+The clean-clone run of commit ec5ae35, alone on the machine, took 1461 s of wall time on
+8 cores, and its longest ngspice run 168 s of CPU (top, ss_cold, 0.9 GHz). `make top` took
+87 s of CPU on a quiet machine. Beside other runs, a top run at tt took 147 s of CPU on
+the schematic core and 165 s on the extracted core.
 
 Other targets:
 
