@@ -7,7 +7,8 @@ jwl c2c bench
 .csparam tstop={tstop}
 .csparam supply={vdd}
 * 6 ps largest step: against 2 ps it moved the delay by 0.1 ps, the delay change by 0.02 ps
-* and the offset by 0.3 mV at tt, for 40 % of the CPU
+* and the offset by 0.3 mV at tt, for 40 % of the CPU; at ss_hot, the slowest edges, the
+* delay change read 2.84 ps at 6 and 4 ps and 2.86 ps at 2 ps
 .tran 1p {tstop} 0 6p
 
 * supplies; the converter under test has its own

@@ -323,8 +323,9 @@ Top bench step of 6 ps misread the slowest corner
    slowest edges, and a 6 ps step misplaces those crossings. Runs of that point alone
    with `signoff sim` gave 2.21 deg and 2.19 % at both 3 and 4 ps. The top and core
    benches now take 4 ps, which cost 147 s of CPU at tt against 123 s at 6 ps, both run
-   beside other runs. A step
-   size is now checked at the corner with the slowest edges, not only at typical.
+   beside other runs. A step size is now checked at the corner with the slowest edges,
+   not only at typical: the c2c bench keeps 6 ps, because at ss_hot its delay change read
+   2.84 ps at 6 and 4 ps and 2.86 ps at 2 ps.
 
 Converters lost outputs behind the extracted core
    With the merged extraction the whole macro could run on the drawn core, and a full

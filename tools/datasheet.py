@@ -217,13 +217,17 @@ def phase_plot(runs, path, run):
     save(figure, path, run)
 
 
+def against_frequency(runs, corner, name):
+    """([fin in GHz], [figure]) of the nominal top runs at one corner, 50 % input duty."""
+    points = sorted((fin, figures.get(name, math.nan)) for (c, fin, duty, sample), figures
+                    in runs.items() if c == corner and duty == 0.5 and sample is None)
+    return [fin / 1e9 for fin, _ in points], [value for _, value in points]
+
+
 def frequency_plot(runs, name, label, limit, path, run):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        points = sorted((fin, figures.get(name, math.nan)) for (c, fin, duty, sample), figures
-                        in runs.items() if c == corner and duty == 0.5 and sample is None)
-        axis.plot([fin / 1e9 for fin, _ in points], [value for _, value in points], marker="o",
-                  label=corner)
+        axis.plot(*against_frequency(runs, corner, name), marker="o", label=corner)
     axis.axhline(limit, color="red", linewidth=0.8, linestyle="--", label="limit")
     axis.set_xlabel("input frequency (GHz)")
     axis.set_ylabel(label)
@@ -256,10 +260,8 @@ def step_plot(runs, sweep, path, run):
     axis.plot([fin for fin, _, _ in sweep], [rms for _, _, rms in sweep], color="black",
               linewidth=1, linestyle=":", label="model, tt, RMS")
     for corner in CORNERS:
-        points = sorted((fin, figures.get("step_err_deg", math.nan)) for (c, fin, duty, sample), figures
-                        in runs.items() if c == corner and duty == 0.5 and sample is None)
-        axis.plot([fin / 1e9 for fin, _ in points], [value for _, value in points], marker="o",
-                  linestyle="", label=f"top, {corner}, maximum")
+        axis.plot(*against_frequency(runs, corner, "step_err_deg"), marker="o", linestyle="",
+                  label=f"top, {corner}, maximum")
     axis.axhline(5, color="red", linewidth=0.8, linestyle="--", label="limit")
     axis.set_xlabel("input frequency (GHz)")
     axis.set_ylabel("step error (deg)")

@@ -56,7 +56,7 @@ every row.
 | bias loop phase margin, whole macro on VBN (bias_stability) | 60° | 84.4° | 82.3° (ff_cold) | loop | schematic |
 | start-up time (startup) | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup | schematic |
 | model against top run, RMS step error (model_agreement) | 0.5° | 0.23° | | model | model and schematic |
-| added jitter, stretch target (jitter) | 400 fs | 1599 fs | 2174 fs (ss_hot) | model | estimate from .noise |
+| added jitter, stretch target, missed (jitter) | 400 fs | 1599 fs | 2174 fs (ss_hot) | model | estimate from .noise on the schematic |
 | counter bench failures and unknowns after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | logic | RTL in Icarus |
 | counter setup and hold slack, 0.65 ns, 5 % derate (flow_setup, flow_hold) | 0 ns | 0.0105 and 0.1236 ns | | flow | routed counter |
 | drawn core DRC errors and LVS | 0, match | 0, match | | drc, lvs | layout |
@@ -69,7 +69,8 @@ duty error of I' and Q' has a sigma of 37.4° under mismatch, and an input clock
 sigma of 22.6 ps. The whole macro on the extracted core keeps its 16 phases at tt, but its
 converters lose outputs at ss_hot, so the top rows still run the schematic core. The
 counter, through the kit's OpenROAD flow, fits a 91.2 by 94.5 µm die with 1822 µm² of
-cells at 58 % utilisation of its core.
+cells at 58 % utilisation of its core (the flow bench's run in the same CI run,
+6_report.log).
 
 ![jwl_core layout](doc/jwl_core_layout.png)
 
