@@ -327,6 +327,15 @@ Top bench step of 6 ps misread the slowest corner
    not only at typical: the c2c bench keeps 6 ps, because at ss_hot its delay change read
    2.84 ps at 6 and 4 ps and 2.86 ps at 2 ps.
 
+CI wall time passed 30 minutes
+   The clean-clone CI run of commit 7e2fe92 took 1813 s, where that of ec5ae35, with the
+   same benches, took 1461 s; its ngspice runs took up to 17 % more CPU each on the
+   machine that day, and the 4 ps step had already taken its share of the margin. Its
+   last 3.4 minutes were one run alone: testmode_clock_running, the longest of the tmode
+   bench (200 s), was the last row of signoff/jewel.toml, and the runs' folder times show
+   the sign-off starting runs in the order of the rows. The row now comes first among the review rows, and the
+   clean-clone run of 75796ac took 1476 s.
+
 Converters lost outputs behind the extracted core
    With the merged extraction the whole macro could run on the drawn core, and a full
    `signoff run` of signoff/jewel.toml did so at every corner (commit e7ac4cf). The core

@@ -88,8 +88,9 @@ and prints its wall time and the longest ngspice runs):
 
     make test
 
-The clean-clone run of commit ec5ae35, alone on the machine, took 1461 s of wall time on
-8 cores, and its longest ngspice run 168 s of CPU (top, ss_cold, 0.9 GHz). `make top` took
+The clean-clone run of commit 75796ac, alone on the machine, took 1476 s of wall time on
+8 cores; those of ec5ae35 and 7e2fe92 took 1461 and 1813 s (design notes). The longest
+ngspice runs take about 170 to 200 s of CPU (top at ss_cold, tmode at ss_hot). `make top` took
 87 s of CPU on a quiet machine. Beside other runs, a top run at tt took 147 s of CPU on
 the schematic core and 165 s on the extracted core.
 
