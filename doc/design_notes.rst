@@ -41,6 +41,22 @@ I/Q ratio at ss_hot
    With two limiters the ratio after limiting was 1.049 at ss_hot and 1.1 GHz, where
    the line phase is 108 deg. Three limiters gave 1.036 and four gave 1.010.
 
+Biased tap loads burned 3 mA
+   The line's input, D0, T1 and T2 carried biased 17:17 cells as loads, two pairs on one
+   tap, which drew 3.0 mA and sat in triode at ss_cold (review FC6). They were replaced by
+   jwl_tap, NMOS gates in inversion over sources and drains on VSS, which draws no current.
+   At equal gate area (34 fingers a side) a unit on such a load took 94.2 ps against
+   98.2 ps for a unit on the active quadrature-stage load (top bench, tt, 1.0 GHz), because
+   a gate over a grounded channel has no Miller part. The drawn taps also lost the biased
+   cells' gate tracks and carried 21 fF of wiring against 33 fF, while a and b carry 43 to
+   48 fF, more than the 46 fF that jwl_line had estimated. With the estimates taken again
+   from the extraction and 76 fingers a side, a unit on a tap load differs from one on the
+   active load by -0.1 ps at tt, -2.7 ps at ss_cold, -3.1 ps at ss_hot and +2.9 ps at
+   ff_cold, against -0.5, -1.8, -2.3 and +0.9 ps with the biased cells. The gate capacitance
+   stays put while the active load's Miller part falls with its gain at ff_cold. The unit
+   delay rose from 99 to 106 ps at tt with the larger a and b estimates, and the power fell
+   from 23.94 to 20.87 mW.
+
 Settling at ss_hot
    With the new converter the top bench at ss_hot and 1.1 GHz rejected its run, because
    the phases still moved by 0.2 to 1 deg a period after 8 ns. The phase of OUT0 settles

@@ -461,6 +461,27 @@ def network(name):
     return cell
 
 
+def capacitors(name):
+    """Nmos gates in inversion over sources and drains on VSS, a row of fingers for each device, and a
+    Metal3 track over the rows for each port."""
+    spec = CELLS[name]
+    mos = [one for one in spec["elements"] if one["model"] == "sg13_lv_nmos"]
+    widest = max(row_width(finger_size(one)[1], int(one["params"]["ng"])) for one in mos)
+    cell = ly.create_cell(name)
+    buses, y = {"VSS": [[ptap(cell, 0, widest, 0.0), -0.1, widest]]}, 1.0
+    for device in mos:
+        width, length = finger_size(device)
+        fingers = int(device["params"]["ng"])
+        strips, gates = [device["nodes"][0]] * (fingers + 1), [device["nodes"][1]] * fingers
+        below, above = row_extent(width, strips, gates)
+        y0 = y + below
+        for net, found in row(cell, (widest - row_width(length, fingers)) / 2, y0, width, length, strips, gates).items():
+            buses.setdefault(net, []).extend(found)
+        y = y0 + above + 1.0
+    channel(cell, buses, spec["ports"], 0.6, -0.3, y + 0.3, direction(spec["ports"]))
+    return cell
+
+
 # placement and wiring between cells
 
 class Placed:
@@ -511,21 +532,24 @@ def line():
     """D0 to D1 in one row of identical units, each tap's load under the unit that drives it."""
     spec = CELLS["jwl_line"]
     cell = ly.create_cell("jwl_line")
-    unit, load = ly.cell("jwl_cml_unit"), ly.cell("jwl_pi17")
-    pitch = max(unit.dbbox().width(), load.dbbox().width()) + 2.0
+    unit, load = ly.cell("jwl_cml_unit"), ly.cell("jwl_tap")
+
+    # pitch and row height from the quadrature stages, which sit in the load row under a and b
+    stage = ly.cell("jwl_pi17").dbbox()
+    pitch = max(unit.dbbox().width(), stage.width()) + 2.0
     chain = [one for one in spec["elements"] if one["model"] == "jwl_cml_unit"]
-    loads = [one for one in spec["elements"] if one["model"] == "jwl_pi17"]
-    rise = load.dbbox().height() + 12.0
+    loads = [one for one in spec["elements"] if one["model"] == "jwl_tap"]
+    rise = stage.height() + 12.0
     units = {one["name"]: Placed(cell, unit, pitch * n, rise) for n, one in enumerate(chain)}
     LINE.update(units, rise=rise)
     driver = {one["nodes"][2]: one["name"] for one in chain}
-    tied = {}
+    tied, base = {}, stage.top - load.dbbox().top
     for one in loads:
         if one["nodes"][0] in driver:
             x = units[driver[one["nodes"][0]]].x
         else:
             x = -pitch
-        tied[one["name"]] = Placed(cell, load, x + unit.dbbox().center().x - load.dbbox().center().x, 0.0)
+        tied[one["name"]] = Placed(cell, load, x + unit.dbbox().center().x - load.dbbox().center().x, base)
         tied[one["name"]].name = one["name"]
 
     # supplies, one rail each along both rows
@@ -533,9 +557,10 @@ def line():
     for n, net in enumerate(["VSS", "VDD", "VBN"]):
         across(cell, rise + 1.0 + PITCH * n, [one.track(net) for one in units.values()], [left - PITCH * n])
     for n, net in enumerate(["VSS", "VDD", "VBN"]):
-        across(cell, 1.0 + PITCH * n, [one.track(port) for one in tied.values() for port in CELLS["jwl_pi17"]["ports"]
-                                      if one_net(spec, one, port) == net], [left - PITCH * n])
-        drop(cell, left - PITCH * n, rise + 1.0 + PITCH * n, 1.0 + PITCH * n)
+        xs = [one.track(port) for one in tied.values() for port in CELLS["jwl_tap"]["ports"] if one_net(spec, one, port) == net]
+        if xs:
+            across(cell, base + 1.0 + PITCH * n, xs, [left - PITCH * n])
+            drop(cell, left - PITCH * n, rise + 1.0 + PITCH * n, base + 1.0 + PITCH * n)
 
     # chain, each unit's outputs to the next unit's inputs
     for one in chain:
@@ -554,10 +579,10 @@ def line():
             # tap to its load, down on Metal5
             for other in loads:
                 if net in other["nodes"][:4]:
-                    x, y = here.track(["OUTP", "OUTN"][n]), load.dbbox().top + 1.0 + 2.0 * n
+                    x, y = here.track(["OUTP", "OUTN"][n]), stage.top + 1.0 + 2.0 * n
                     square(cell, "via3", x, rise + 0.4, 0.095)
                     drop(cell, x, rise + 0.4, y)
-                    ports = [port for port, node in zip(CELLS["jwl_pi17"]["ports"], other["nodes"]) if node == net]
+                    ports = [port for port, node in zip(CELLS["jwl_tap"]["ports"], other["nodes"]) if node == net]
                     for port in ports:
                         riser(cell, tied[other["name"]].track(port), tied[other["name"]].span(port)[1], y)
                     across(cell, y, [tied[other["name"]].track(port) for port in ports], [x])
@@ -569,9 +594,9 @@ def line():
             continue
         for n, net in enumerate(other["nodes"][:2]):
             local = ["INP", "INN"][chain[0]["nodes"].index(net)]
-            ports = [port for port, node in zip(CELLS["jwl_pi17"]["ports"], other["nodes"]) if node == net]
+            ports = [port for port, node in zip(CELLS["jwl_tap"]["ports"], other["nodes"]) if node == net]
             x = tied[other["name"]].track(ports[0])
-            high, low = first.span(local)[1] - 1.0 - 1.5 * n, load.dbbox().top + 1.0 + 2.0 * n
+            high, low = first.span(local)[1] - 1.0 - 1.5 * n, stage.top + 1.0 + 2.0 * n
             across(cell, high, [first.track(local)], [x])
             drop(cell, x, high, low)
             for port in ports:
@@ -788,6 +813,7 @@ def main():
     for name in ["jwl_pi24", "jwl_pi22", "jwl_pi17"]:
         amplifier(name, dummies=True)
     network("jwl_lpf")
+    capacitors("jwl_tap")
     line()
     core()
     ly.write("build/layout/jwl_core.gds")
