@@ -186,9 +186,12 @@ doc/design_notes.rst, which was built and measured but not adopted.
    * - FC6
      - The biased 17:17 dummies on the line taps sit in triode at ss_cold and burn 3 mA.
      - risks quadrature, power
-     - Tap loads without tail current were built in the candidate.
-     - Rows line_amplitude and quadrature; power.
-     - Open, not in the macro.
+     - jwl_tap, NMOS gates in inversion over a grounded channel, 76 fingers a side, draws no
+       current. A unit on it is within 3.1 ps of a unit on the active load at every corner
+       (the biased cells were within 2.3 ps).
+     - Rows line_amplitude, quadrature, testmode_delay and power; the top bench's unit
+       delays at each corner (design notes).
+     - Fixed. Power fell by 3.1 mW. quadrature is still missed, as before.
    * - FC7
      - The quadrature figure is taken after the first limiter.
      - risks step_error
