@@ -14,17 +14,19 @@ xqq BP BN AN AP QP QN VBN VDD VSS jwl_pi17
 xfi0 IP IN I0P I0N VSS jwl_lpf
 xfq0 QP QN Q0P Q0N VSS jwl_lpf
 
-* limiters, five, because the drawn line reaches 125 deg at ss_hot and 1.1 GHz
+* limiters, six, because the drawn line reaches 140 deg at ss_hot and 1.1 GHz
 xli1 I0P I0N I1P I1N VBN VDD VSS jwl_cml_unit
 xli2 I1P I1N I2P I2N VBN VDD VSS jwl_cml_unit
 xli3 I2P I2N I3P I3N VBN VDD VSS jwl_cml_unit
 xli4 I3P I3N I6P I6N VBN VDD VSS jwl_cml_unit
-xli5 I6P I6N I5P I5N VBN VDD VSS jwl_cml_unit
+xli5 I6P I6N I7P I7N VBN VDD VSS jwl_cml_unit
+xli6 I7P I7N I5P I5N VBN VDD VSS jwl_cml_unit
 xlq1 Q0P Q0N Q1P Q1N VBN VDD VSS jwl_cml_unit
 xlq2 Q1P Q1N Q2P Q2N VBN VDD VSS jwl_cml_unit
 xlq3 Q2P Q2N Q3P Q3N VBN VDD VSS jwl_cml_unit
 xlq4 Q3P Q3N Q6P Q6N VBN VDD VSS jwl_cml_unit
-xlq5 Q6P Q6N Q5P Q5N VBN VDD VSS jwl_cml_unit
+xlq5 Q6P Q6N Q7P Q7N VBN VDD VSS jwl_cml_unit
+xlq6 Q7P Q7N Q5P Q5N VBN VDD VSS jwl_cml_unit
 
 * low-pass ahead of the drivers
 xfi I5P I5N I4P I4N VSS jwl_lpf

@@ -57,6 +57,13 @@ Biased tap loads burned 3 mA
    delay rose from 99 to 106 ps at tt with the larger a and b estimates, and the power fell
    from 23.94 to 20.87 mW.
 
+Limiter ratio behind the extracted line
+   With the wire estimates of a and b taken again from the extraction, the schematic's line
+   put about 139 deg between A and B at ss_hot and 1.1 GHz, and the I/Q ratio after five
+   limiters read 1.029 there against 1.03. On the extracted core it read 1.034. A sixth
+   limiter on each path brought it to 1.010 on the schematic and 1.012 on the extracted
+   core (top bench at ss_hot and 1.1 GHz) for 0.6 mW.
+
 Settling at ss_hot
    With the new converter the top bench at ss_hot and 1.1 GHz rejected its run, because
    the phases still moved by 0.2 to 1 deg a period after 8 ns. The phase of OUT0 settles
