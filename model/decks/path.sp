@@ -30,12 +30,14 @@ xli1 i0p i0n i1p i1n vbn vdd 0 jwl_cml_unit
 xli2 i1p i1n i2p i2n vbn vdd 0 jwl_cml_unit
 xli3 i2p i2n i3p i3n vbn vdd 0 jwl_cml_unit
 xli4 i3p i3n i6p i6n vbn vdd 0 jwl_cml_unit
-xli5 i6p i6n i5p i5n vbn vdd 0 jwl_cml_unit
+xli5 i6p i6n i7p i7n vbn vdd 0 jwl_cml_unit
+xli6 i7p i7n i5p i5n vbn vdd 0 jwl_cml_unit
 xlq1 q0p q0n q1p q1n vbn vdd 0 jwl_cml_unit
 xlq2 q1p q1n q2p q2n vbn vdd 0 jwl_cml_unit
 xlq3 q2p q2n q3p q3n vbn vdd 0 jwl_cml_unit
 xlq4 q3p q3n q6p q6n vbn vdd 0 jwl_cml_unit
-xlq5 q6p q6n q5p q5n vbn vdd 0 jwl_cml_unit
+xlq5 q6p q6n q7p q7n vbn vdd 0 jwl_cml_unit
+xlq6 q7p q7n q5p q5n vbn vdd 0 jwl_cml_unit
 xfi i5p i5n i4p i4n 0 jwl_lpf
 xfq q5p q5n q4p q4n 0 jwl_lpf
 xdi1 i4p i4n idp idn vbn vdd 0 jwl_cml_unit
