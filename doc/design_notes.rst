@@ -180,6 +180,21 @@ Why the first converter stays
    length and 1.5 ps at 0.2 to 0.25 um, so the output stages take most of the 1.5 ps that
    converter_delay_mismatch allows.
 
+Converter stage too slow on a small input
+   At ss_hot and 1.1 GHz the converter's duty error passed 2.5 % below about 115 mV of
+   input, and it stopped toggling below 50 mV (c2c bench with the input scaled). The preamp
+   took about 120 ps and never fully switched the 43 uA mirror stage on a small input, so
+   the net current into Z peaked near 12 uA, Z never reached the rails, and the inverter
+   behind it, loaded by the output stage, took 100 to 150 ps on that slow edge. Scaling the
+   mirror stage alone to 1.5 or 2 times left 3.3 to 3.6 % at 97 mV. The mirror stage now
+   runs at about 64 uA, and a small first inverter with its threshold on the level that Z
+   swings about at ss_hot drives a second inverter ahead of the output stage. The duty
+   error stays under 0.6 % down to about 25 mV at ss_hot, the top bench's duty error at
+   ss_cold and 1.1 GHz fell from 3.22 to 0.78 %, and one converter draws 279 uA against
+   237 uA at tt. The delay change between 0.7 and 1.0 of full input grew from 0.16 to
+   2.84 ps to 2.04 to 4.47 ps, because the old stage's shorter swing on a smaller input had
+   cancelled the preamp's later crossing.
+
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less
    than 90 deg and pi22 and pi17 read 0.8 and 2 deg low. Mirrored pi24 and pi22 cells
