@@ -28,9 +28,16 @@ xlq4 Q3P Q3N Q6P Q6N VBN VDD VSS jwl_cml_unit
 xlq5 Q6P Q6N Q7P Q7N VBN VDD VSS jwl_cml_unit
 xlq6 Q7P Q7N Q5P Q5N VBN VDD VSS jwl_cml_unit
 
+* pre-drivers, two units each, because the last limiter alone loses the signal into the
+* low-pass with the five drivers' gates on its output
+xei1 I5P I5N I8P I8N VBN VDD VSS jwl_cml_unit
+xei2 I5P I5N I8P I8N VBN VDD VSS jwl_cml_unit
+xeq1 Q5P Q5N Q8P Q8N VBN VDD VSS jwl_cml_unit
+xeq2 Q5P Q5N Q8P Q8N VBN VDD VSS jwl_cml_unit
+
 * low-pass ahead of the drivers
-xfi I5P I5N I4P I4N VSS jwl_lpf
-xfq Q5P Q5N Q4P Q4N VSS jwl_lpf
+xfi I8P I8N I4P I4N VSS jwl_lpf
+xfq Q8P Q8N Q4P Q4N VSS jwl_lpf
 
 * drivers, five units each for the 120 interpolator positions
 xdi1 I4P I4N IDP IDN VBN VDD VSS jwl_cml_unit
@@ -65,6 +72,12 @@ xcwdip I4P VSS cparasitic c=25f
 xcwdin I4N VSS cparasitic c=25f
 xcwdqp Q4P VSS cparasitic c=25f
 xcwdqn Q4N VSS cparasitic c=25f
+xcwep I8P VSS cparasitic c=12f
+xcwen I8N VSS cparasitic c=12f
+xcweqp Q8P VSS cparasitic c=12f
+xcweqn Q8N VSS cparasitic c=12f
+xccie I8P I8N cparasitic c=4f
+xcceq Q8P Q8N cparasitic c=4f
 xcwsip IP VSS cparasitic c=4f
 xcwsin IN VSS cparasitic c=4f
 xcwsqp QP VSS cparasitic c=4f

@@ -64,6 +64,15 @@ Limiter ratio behind the extracted line
    limiter on each path brought it to 1.010 on the schematic and 1.012 on the extracted
    core (top bench at ss_hot and 1.1 GHz) for 0.6 mW.
 
+Drivers starved by the low-pass
+   The five drivers' gates on the last low-pass node cut its transmission at 1 GHz to
+   about 0.42, so the drivers never limited and the interpolator outputs carried 124 to
+   218 mV against 250 mV (review FC4). Two pre-driver units on each path now drive the
+   low-pass from the last limiter. At tt and 1.0 GHz the interpolator outputs rose from 162
+   to 211 mV and the power from 22.3 to 23.5 mW. Over the corners at 0.9 and 1.1 GHz they
+   carry 165 to 231 mV, still short of 250 mV. Three pre-driver units gave 180 to 305 mV
+   for 0.6 mW more, which the power budget does not leave.
+
 Settling at ss_hot
    With the new converter the top bench at ss_hot and 1.1 GHz rejected its run, because
    the phases still moved by 0.2 to 1 deg a period after 8 ns. The phase of OUT0 settles
@@ -194,6 +203,15 @@ Converter stage too slow on a small input
    237 uA at tt. The delay change between 0.7 and 1.0 of full input grew from 0.16 to
    2.84 ps to 2.04 to 4.47 ps, because the old stage's shorter swing on a smaller input had
    cancelled the preamp's later crossing.
+
+Ac-coupled converter input loaded the interpolators
+   On the extracted core at ss_hot and 1.1 GHz the new converter still left 10 of 16
+   outputs in their slot. The core's own duty error there was 1.84 %, and the converter's
+   mirror stage turns the dc part of an uneven input into about three times as much duty
+   error as a plain zero-crossing detector. Coupling each converter input through 150 fF
+   onto gates held at the reference's first tap through 12 kohm put about 30 fF more on
+   every interpolator output. The interpolator outputs fell to 110 mV, 6 of 16 of them
+   crossed in their slot, and no output did. The coupling was dropped.
 
 Unbalanced interpolator bench
    The first pi bench loaded A with 80 positions and B with 43, so B lagged A by less

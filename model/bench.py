@@ -233,8 +233,8 @@ BOLTZMANN = 1.380649e-23
 STAGES = [
     ("mux and line units", 6, "noise_unit_v", "line", "va"),
     ("quadrature stage and low-pass", 1, "noise_quadrature_v", "line", "vi0"),
-    ("limiters 1 to 5", 5, "noise_limiter_v", "line", "vi1"),
-    ("limiter 6 and low-pass", 1, "noise_last_limiter_v", "path", "vi4"),
+    ("limiters", 6, "noise_limiter_v", "line", "vi1"),
+    ("pre-drivers and low-pass", 1, "noise_predriver_v", "path", "vi4"),
     ("drivers onto the trunk", 1, "noise_driver_v", "path", "vit"),
     ("interpolator", 1, "noise_interpolator_v", "pi", "vk22"),
     ("converter preamplifier", 1, "noise_converter_v", "pi", "vpre"),

@@ -34,10 +34,13 @@ vlb lb 0 dc {limitcm}
 xl la lb lop lon vbn vdd 0 jwl_cml_unit
 xln lop lon lnp lnn vbn vdd 0 jwl_cml_unit
 
-* last limiter into the low-pass and the drivers
+* pre-drivers into the low-pass and the drivers
 vma ma 0 dc {limitcm} ac 1
 vmb mb 0 dc {limitcm}
-xm ma mb mop mon vbn vdd 0 jwl_cml_unit
+xm1 ma mb mop mon vbn vdd 0 jwl_cml_unit
+xm2 ma mb mop mon vbn vdd 0 jwl_cml_unit
+xcwmop mop 0 cparasitic c=10f
+xcwmon mon 0 cparasitic c=10f
 xmf mop mon m4p m4n 0 jwl_lpf
 xmd m4p m4n mdp mdn vbn vdd 0 jwl_cml_unit
 xcwmp m4p 0 cparasitic c=25f
@@ -100,7 +103,7 @@ echo "noise_quadrature_v = $&onoise_total"
 noise v(lop,lon) vla dec 10 1e6 50e9
 echo "noise_limiter_v = $&onoise_total"
 noise v(m4p,m4n) vma dec 10 1e6 50e9
-echo "noise_last_limiter_v = $&onoise_total"
+echo "noise_predriver_v = $&onoise_total"
 noise v(tp,tn) vda dec 10 1e6 50e9
 echo "noise_driver_v = $&onoise_total"
 noise v(pop,pon) vpa dec 10 1e6 50e9

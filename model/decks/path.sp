@@ -38,8 +38,12 @@ xlq3 q2p q2n q3p q3n vbn vdd 0 jwl_cml_unit
 xlq4 q3p q3n q6p q6n vbn vdd 0 jwl_cml_unit
 xlq5 q6p q6n q7p q7n vbn vdd 0 jwl_cml_unit
 xlq6 q7p q7n q5p q5n vbn vdd 0 jwl_cml_unit
-xfi i5p i5n i4p i4n 0 jwl_lpf
-xfq q5p q5n q4p q4n 0 jwl_lpf
+xei1 i5p i5n i8p i8n vbn vdd 0 jwl_cml_unit
+xei2 i5p i5n i8p i8n vbn vdd 0 jwl_cml_unit
+xeq1 q5p q5n q8p q8n vbn vdd 0 jwl_cml_unit
+xeq2 q5p q5n q8p q8n vbn vdd 0 jwl_cml_unit
+xfi i8p i8n i4p i4n 0 jwl_lpf
+xfq q8p q8n q4p q4n 0 jwl_lpf
 xdi1 i4p i4n idp idn vbn vdd 0 jwl_cml_unit
 xdi2 i4p i4n idp idn vbn vdd 0 jwl_cml_unit
 xdi3 i4p i4n idp idn vbn vdd 0 jwl_cml_unit
@@ -60,6 +64,12 @@ xcwdip i4p 0 cparasitic c=25f
 xcwdin i4n 0 cparasitic c=25f
 xcwdqp q4p 0 cparasitic c=25f
 xcwdqn q4n 0 cparasitic c=25f
+xcwep i8p 0 cparasitic c=12f
+xcwen i8n 0 cparasitic c=12f
+xcweqp q8p 0 cparasitic c=12f
+xcweqn q8n 0 cparasitic c=12f
+xccie i8p i8n cparasitic c=4f
+xcceq q8p q8n cparasitic c=4f
 xcwsip ip 0 cparasitic c=4f
 xcwsin in 0 cparasitic c=4f
 xcwsqp qp 0 cparasitic c=4f
