@@ -69,8 +69,8 @@ Drivers starved by the low-pass
    about 0.42, so the drivers never limited and the interpolator outputs carried 124 to
    218 mV against 250 mV (review FC4). Two pre-driver units on each path now drive the
    low-pass from the last limiter. At tt and 1.0 GHz the interpolator outputs rose from 162
-   to 211 mV, for 1.2 mW, and the macro draws 23.5 mW. At ss_hot, ss_cold and ff_cold they
-   carry 165 to 231 mV at 1.1 and 0.9 GHz, still short of 250 mV. Three pre-driver units, in
+   to 211 mV, for 1.2 mW, and the macro draws 23.5 mW. At ss_hot and ss_cold at 1.1 GHz
+   and at ff_cold at 0.9 and 1.1 GHz they carry 165 to 231 mV, still short of 250 mV. Three pre-driver units, in
    runs with five limiters, gave 180 to 305 mV over the four corners at 0.9 and 1.1 GHz for
    0.6 mW more, which would take the macro past the first cut's 24.0 mW.
 
