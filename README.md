@@ -16,17 +16,18 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
  (50 Ω)     ▲                                               │
             └──────────── test ring (TEST = 1) ─────────────┘
  A, B ─► I = A + B, Q = B − A                    (two 17:17 interpolators)
- I ─► LPF ─► LIM ×5 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
+ I ─► LPF ─► LIM ×6 ─► PRE (2 units) ─► LPF ─► DRV (5 units) ─► I'   (the same path for Q)
  I', Q', −I', −Q' ─► 8 interpolators, 0 to 157.5° behind I' ─► 2 × C2C each ─► OUT[k], OUT[k+8]
  IREF ─► RBIAS ─► VBN to every CML tail          BTRIM[2:0] sets the swing
 ```
 
 | cell | function |
 |---|---|
-| jwl_cml_unit | NMOS pair on rppd loads, 250 µA tail; line unit, limiter and driver |
+| jwl_cml_unit | NMOS pair on rppd loads, 250 µA tail; line unit, limiter, pre-driver and driver |
+| jwl_tap | load of the line's unused taps, NMOS gates in inversion, no current |
 | jwl_lpf | three RC sections of rppd and cap_cmim, identical on I and Q |
 | jwl_pi24, jwl_pi22, jwl_pi17 | interpolators with tail weights 24:0, 22:9 and 17:17 out of 34 positions |
-| jwl_c2c | self-biased CML-to-CMOS converter with output inverters |
+| jwl_c2c | CML-to-CMOS converter: preamplifier, mirror stage and three inverters, with its own reference |
 | jwl_rbias | replica bias: IREF across an rppd string sets the swing, an OTA sets VBN |
 | jwl_tmux | CML 2:1 mux, the clock or the test ring |
 | jwl_line, jwl_core, jwl_top | the levels: line, drawn core, whole macro |
