@@ -19,7 +19,7 @@ Block diagram
     (50 Ω)     ▲                                               │
                └──────────── test ring (TEST = 1) ─────────────┘
     A, B ─► I = A + B, Q = B − A                    (two 17:17 interpolators)
-    I ─► LPF ─► LIM ×5 ─► LPF ─► DRV (5 units) ─► I'          (the same path for Q)
+    I ─► LPF ─► LIM ×6 ─► PRE (2 units) ─► LPF ─► DRV (5 units) ─► I'   (the same path for Q)
     I', Q', −I', −Q' ─► 8 interpolators, 0 to 157.5° behind I' ─► 2 × C2C each ─► OUT[k], OUT[k+8]
     IREF ─► RBIAS ─► VBN to every CML tail          BTRIM[2:0] sets the swing
 
@@ -141,7 +141,7 @@ Characteristics
 
 The table gives every row of the sign-off, with its least, typical and greatest value over
 the corners and frequencies at which the row is judged, from the `signoff run` of
-`.ci/run` on a clean clone of commit f729a65 (tools/datasheet.py, ``make datasheet``).
+`.ci/run` on a clean clone of commit 8f86d3d (tools/datasheet.py, ``make datasheet``).
 Typical is tt at 1.0 GHz and 50 % input duty, or the first tt point of a row that is not
 judged at 1.0 GHz; a row judged on mismatch samples alone has no typical value. The
 netlist column says whether the figure comes from the schematic (with wire loads taken
@@ -165,7 +165,7 @@ top runs' maximum step from 0.8 to 1.2 GHz at each corner (schematic figures):
 
 The maximum step error under mismatch at tt (20 fixed-seed samples). A sample gives a step
 error when every output settles, in its slot or not; the title counts those that did. In
-the run cited, 13 samples gave none, and the 7 others had 1 to 10 outputs in their slots:
+the run cited, 8 samples gave none, and the 12 others had 3 to 16 outputs in their slots:
 
 .. image:: datasheet_mismatch.png
 
@@ -180,8 +180,8 @@ them the line's units between A and B. The counter counts ring periods over one 
 
    t_d = r \left( \frac{T_\mathrm{TCLK}}{2\,\mathrm{CODE}} - t_\mathrm{fixed} \right) / 6
 
-with the ring constants of benches/tmode_constants.inc, t_fixed = 106.00 ps (the mux delay)
-and r = 0.9915 (the line's unit delay over the ring's), both from the tt run of the test
+with the ring constants of benches/tmode_constants.inc, t_fixed = 108.70 ps (the mux delay)
+and r = 0.9892 (the line's unit delay over the ring's), both from the tt run of the test
 bench. The procedure is:
 
 1. Hold RST_N low, apply the supply, IREF and BTRIM.
@@ -204,10 +204,11 @@ corners on an earlier four-unit line (doc/design_notes.rst).
 Power
 -----
 
-The macro draws 23.9 mW at tt, 1.2 V and 1.0 GHz, the load flip-flops excluded (row power,
-schematic, the CI run of f729a65).
-The breakdown below follows from the design currents of each block at tt, not from a
-simulation of each block.
+The macro draws 23.5 mW (19.6 mA) at tt, 1.2 V and 1.0 GHz, the load flip-flops excluded
+(row power, schematic, the CI run of 8f86d3d). The breakdown below follows from the design
+currents of each block at tt, not from a simulation of each block, and the converters'
+figure from the c2c bench. It adds up to about 20.5 mA, so the CML tails carry somewhat
+less than their design current at tt. That difference was not broken down.
 
 .. list-table::
    :header-rows: 1
@@ -216,27 +217,30 @@ simulation of each block.
      - current
    * - line, six units
      - 1.5 mA
-   * - tap loads of the line, four 17:17 cells
-     - 3.0 mA
+   * - tap loads of the line, four jwl_tap cells
+     - none
    * - mux
      - 0.25 mA
    * - quadrature stage, two 17:17 cells
      - 1.5 mA
-   * - limiters, ten units
-     - 2.5 mA
+   * - limiters, twelve units
+     - 3.0 mA
+   * - pre-drivers, four units
+     - 1.0 mA
    * - drivers, ten units
      - 2.5 mA
    * - eight interpolators
      - 6.0 mA
-   * - seventeen converters
-     - about 2.5 mA
+   * - seventeen converters, 279 µA each in the c2c bench with their output load
+     - 4.7 mA
    * - total
-     - about 19.8 mA
+     - about 20.5 mA
 
 Layout
 ------
 
-The core (line, quadrature stage, low-pass sections, limiters, drivers and interpolators)
+The core (line with its tap loads, quadrature stage, low-pass sections, limiters,
+pre-drivers, drivers and interpolators)
 is drawn by layout/jwl_core.py from the kit's parametric cells, with zero DRC errors and an
 LVS match. The converters, mux and bias are not drawn yet.
 
@@ -246,11 +250,11 @@ Not met
 -------
 
 The rows marked missed in the table above are not met, and signoff/pending lists each with
-its figure. The largest are the step error under mismatch, where 13 of the 20 samples give
-no settled output and the other 7 give 18.7 to 50.1 deg, because offsets add up along the
-five dc-coupled limiters of each path (the duty error of I' and Q' has a sigma of 37.4 deg);
+its figure. The largest are the step error under mismatch, where 8 of the 20 samples give
+no settled output and the other 12 give 13.7 to 40.3 deg, because offsets add up along the
+six dc-coupled limiters of each path (the duty error of I' and Q' has a sigma of 27.4 deg);
 the input-duty rows, where a clock at 45 or 55 % duty loses the outputs for the same
-reason; and the converter rows, where the first converter takes 556 ps at tt against
-150 ps. An ac-coupled candidate core that met the I/Q duty figure but missed corner rows
-that this circuit meets, and three converter candidates, are described in
-doc/design_notes.rst with the other design failures.
+reason; and the converter rows, where the converter takes 493 ps at tt against 150 ps. An
+ac-coupled candidate core that met the I/Q duty figure but missed corner rows that this
+circuit meets, and the converter candidates, are described in doc/design_notes.rst with
+the other design failures.

@@ -69,10 +69,16 @@ Drivers starved by the low-pass
    about 0.42, so the drivers never limited and the interpolator outputs carried 124 to
    218 mV against 250 mV (review FC4). Two pre-driver units on each path now drive the
    low-pass from the last limiter. At tt and 1.0 GHz the interpolator outputs rose from 162
-   to 211 mV, for 1.2 mW, and the macro draws 23.5 mW. At ss_hot and ss_cold at 1.1 GHz
-   and at ff_cold at 0.9 and 1.1 GHz they carry 165 to 231 mV, still short of 250 mV. Three pre-driver units, in
-   runs with five limiters, gave 180 to 305 mV over the four corners at 0.9 and 1.1 GHz for
-   0.6 mW more, which would take the macro past the first cut's 24.0 mW.
+   to 210 mV, for 1.2 mW, and the macro draws 23.5 mW (make top on commit 8f86d3d). Over
+   the corners they carry 164 to 278 mV at 0.9 and 1.1 GHz (CI run of 8f86d3d), and only
+   ss_cold at 0.9 GHz reaches 250 mV.
+   Three pre-driver units, in runs with five limiters, gave 180 to 305 mV over the four
+   corners at 0.9 and 1.1 GHz for 0.6 mW more, which would take the macro past the first
+   cut's 24.0 mW. The interpolators make most of the third harmonic themselves, the 17:17
+   cells the most: driven with clean sines on the trunks, an output of 250 mV already
+   carries -24 to -26 dBc at tt and ff_cold (a scratch bench of the interpolators and
+   converters alone). More amplitude therefore trades against row harmonic until the
+   interpolator cells change.
 
 Settling at ss_hot
    With the new converter the top bench at ss_hot and 1.1 GHz rejected its run, because
@@ -353,6 +359,12 @@ Limiter ratio at ss_hot and 1.1 GHz
    sigma under mismatch rose from 11.4 to 37.3 deg and 13 of the 20 mismatch samples
    gave no settled output. The mismatch row was missed either way, and the fix that
    reaches its cause is the ac coupling of the paths, which is still open.
+
+Layout took a wire estimate for a stage
+   With the pre-drivers' coupling estimate written as I8P to I8N, make layout stopped: the
+   layout script follows each path by the nets that a stage's first two ports take, and
+   the cparasitic element on the pre-drivers' outputs matched like a stage, with no cell to
+   draw. The script now follows drawn cells only.
 
 Extracted core bench ran out of time in CI
    CI of commit d931769 failed: the three core runs at ss_cold passed the 30-minute

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by readers who had no part in it
 worked concrete cases through it by hand. The first review gave DR1 to DR8, the second
 DR9 to DR12. Each finding that held keeps a test or a run in the project. The figures in
 the status column are schematic figures with the wire loads taken from the drawn core's
-extraction, from the `signoff run` of `.ci/run` on a clean clone of commit f729a65, over
+extraction, from the `signoff run` of `.ci/run` on a clean clone of commit 8f86d3d, over
 tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
 
 .. list-table::
@@ -26,7 +26,7 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        low-pass, then a linear driver of five units. measure/phase.py gives 2.47° of
        maximum step for −30 dBc at 45° with the 24:0 to 0:24 weights.
      - Rows limiter_ratio and harmonic (limiter bench); test_third_harmonic.
-     - Open. I/Q ratio after limiting 1.000 to 1.020 (met). Third harmonic -25.1 to -29.6 dBc (missed, listed), yet the top bench meets the step, RMS and INL rows at every corner (at most 2.21 deg, 1.24 deg and 2.38 deg).
+     - Open. I/Q ratio after limiting 1.000 to 1.012 (met). Third harmonic -24.5 to -30.5 dBc (missed, listed), yet the top bench meets the step, RMS and INL rows at every corner (at most 2.10 deg, 1.53 deg and 2.96 deg).
    * - DR2
      - Units with a gain near 1 neither hold the amplitude along the line nor sustain the
        test ring.
@@ -34,14 +34,14 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
      - Units have a small-signal gain of 1.85 or more at every corner.
      - Rows unit_gain and ring_loop_gain (unit bench), line_amplitude (quad bench),
        ring_amplitude (tmode bench).
-     - Met. Unit gain 1.85 to 2.32, ring loop gain 30 to 146, |B|/|A| 0.992 to 1.001, ring amplitude change under 0.14 %.
+     - Met. Unit gain 1.85 to 2.32, ring loop gain 31 to 149, |B|/|A| 0.985 to 0.999, ring amplitude change under 0.05 %.
    * - DR3
      - I and Q cross 90° apart only if B is a delayed copy of A.
      - blocks step_error, rms_error, inl
      - D0 drives BUF as U2 drives U3, and every tap carries the same interpolator-input
        load. The waveform-shape part is DR11.
      - Row quadrature (quad bench, 0.8 to 1.2 GHz).
-     - Open with DR11. 87.98 deg at tt and 1.0 GHz at the driver outputs.
+     - Open with DR11. 87.2 deg at tt and 1.0 GHz at the driver outputs.
    * - DR4
      - Unequal interpolator amplitudes and a slow converter slope turn converter offset
        and delay into step error.
@@ -50,7 +50,7 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        tail current, so every interpolator has the same output common mode.
      - Rows interpolator_amplitude, converter_offset, converter_delay and
        step_error_mismatch.
-     - Open. Interpolator outputs 124 to 218 mV (missed), converter offset sigma 39.6 mV with the pi24's own offset and delay change up to 2.84 ps (missed). Mismatch row missed, listed.
+     - Open. Interpolator outputs 164 to 278 mV (missed), converter offset sigma 21.3 mV with the pi24's own offset and delay change up to 4.47 ps (missed). Mismatch row missed, listed.
    * - DR5
      - tmode on the whole top would run for about 55 minutes a corner.
      - risks testmode_delay
@@ -63,13 +63,15 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        shared machine (at ff_cold, beside a CI run, it once passed the sign-off command's
        30-minute time-out and ran in 23 minutes on its second try), and its CODE agreed with the
        reduced bench's within one count at every corner (141 against 142 at tt,
-       doc/tmode_top.rst, commit 198bf66). CI keeps the reduced bench.
+       doc/tmode_top.rst, commit 198bf66). That record predates the tap loads, the sixth
+       limiters, the pre-drivers and the present converter, and was not run again. CI keeps
+       the reduced bench.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay
      - The test sequence holds the clock static 2 ns after TEST rises.
      - Row testmode_clock_running (tmode bench at ss_hot with the clock left running).
-     - Met. CODE 129 with the clock held and with it running at ss_hot, delay error 1.91 % in both.
+     - Met. CODE 123 with the clock held and with it running at ss_hot, delay error 2.42 % in both.
    * - DR7
      - The budget mapped quadrature error and amplitude ratio to step error wrongly.
      - risks rms_error
@@ -92,7 +94,7 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
      - blocks step_error, rms_error
      - Four limiters per path.
      - Row limiter_ratio at 0.9 and 1.1 GHz, every corner.
-     - Fixed. Ratio 1.000 to 1.020 at every corner, 0.9 and 1.1 GHz.
+     - Fixed. Ratio 1.000 to 1.012 at every corner, 0.9 and 1.1 GHz, with six limiters.
    * - DR10
      - With Q = A − B, Q leads I and the outputs come in reverse order, which a bench
        that counts a lead as positive would accept.
@@ -106,7 +108,7 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
      - blocks step_error, rms_error, inl
      - The same three-pole low-pass on I and Q ahead of the limiters.
      - Row quadrature, now measured after the first limiter.
-     - Open, listed. The separation was 77.4 to 103.8 deg with the low-pass after the limiters only, and 88.2 to 96.6 deg after the first limiter. At the driver outputs (FC7) it is 84.0 to 92.4 deg over the corners at 0.8 to 1.2 GHz. Six poles met 90 +/- 1.3 deg but starved the limiters at ss_hot.
+     - Open, listed. The separation was 77.4 to 103.8 deg with the low-pass after the limiters only, and 88.2 to 96.6 deg after the first limiter. At the driver outputs (FC7) it is 82.5 to 91.0 deg over the corners at 0.8 to 1.2 GHz. Six poles met 90 +/- 1.3 deg but starved the limiters at ss_hot.
    * - DR12
      - step_error and rms_error are specified on the extracted core but pass on the
        schematic core.
@@ -120,9 +122,11 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        the devices, and a full run of the whole macro on it (commit e7ac4cf) cost no more
        CPU than the schematic. The macro then lost outputs at ss_hot (13 of 16 at 1.0 GHz,
        3 at 1.1 GHz) behind an intact core (16 phases, 2.84 deg at the interpolator
-       outputs), because the first converter does not follow 113 mV of input. The top rows
-       therefore run the schematic core with the extracted wire loads until the converter
-       of FC1 is in.
+       outputs), because the first converter does not follow 113 mV of input. With the
+       present converter, six limiters and the pre-drivers, the extracted macro keeps its
+       16 outputs at ss_hot and 1.1 GHz but reads 6.15 deg of INL against 6, because the
+       converters turn the extracted core's 1.26 % duty error into 3.07 %. The top rows
+       therefore still run the schematic core with the extracted wire loads.
 
 Review of the first cut
 -----------------------
@@ -150,10 +154,13 @@ doc/design_notes.rst, which was built and measured but not adopted.
        206 ps at tt, 3.35 ps of delay sigma, 5.3 mV of offset sigma, 19 to 34 ps of delay
        change. Three later candidates with resistor-loaded stages ahead of the CMOS stage
        took 268 to 341 ps and changed by 18.7 to 20.2 ps at tt; none was adopted (see the
-       design notes).
+       design notes). The macro's converter now drives Z from a 64 uA mirror stage into
+       a small first inverter set on Z's level at ss_hot, and keeps its duty error under
+       0.6 % down to 25 mV of input, where the first one needed 115 mV.
      - c2c bench over 20 samples; rows converter_delay_typical, converter_delay_corners,
        converter_delay_mismatch, converter_duty, converter_toggles.
-     - Open. The macro keeps the first converter; the rows are listed.
+     - Open, listed. The converter still takes 373 to 668 ps, its delay sigma is
+       16.7 ps, and its delay change grew to 2.04 to 4.47 ps.
    * - FC2
      - Interpolator pairs of 0.3 um by 0.13 um fingers have 6.9 to 11.1 mV of offset.
      - blocks step_error_mismatch
@@ -172,10 +179,12 @@ doc/design_notes.rst, which was built and measured but not adopted.
      - The driver units load the last low-pass, so the interpolator output falls to
        154 mV at ss_hot and 1.1 GHz.
      - blocks interpolator_amplitude
-     - None in the macro. The candidate's drivers behind a coupling cell gave 100 to
-       240 mV.
+     - Two pre-driver units on each path drive the low-pass from the last limiter, so
+       that the drivers see more signal. The candidate's drivers behind a coupling cell
+       gave 100 to 240 mV.
      - Row interpolator_amplitude, now from the top bench.
-     - Open, listed.
+     - Open, listed. The interpolator outputs rose from 162 to 210 mV at tt and 1.0 GHz
+       (make top on commit 8f86d3d), and carry 164 to 278 mV over the corners at 0.9 and 1.1 GHz.
    * - FC5
      - The c2c bench drives the converter with ideal 300 mV sines.
      - risks every converter row

@@ -59,19 +59,19 @@ repeated, unknown or unreadable parameter stops the model. Values at tt, 1.2 V, 
 ===============================  =============================  ==================
 parameter                        value at tt                    bench
 ===============================  =============================  ==================
-unit delays                      98.72, 98.84, 99.17 ps         line
-line phase                       106.82 deg                     line
-\|B\|/\|A\|                      0.9983                         line
-quadrature error of the line     +0.10 deg                      line
-limiter input I/Q                0.733                          path
-I'-Q' separation (AM-PM)         87.41 deg                      path
-Q'/I' at the trunks              1.0021                         path
-trunk third harmonic             -24.9 dBc at -14.4 deg         path
-angle pi24, pi22, pi17, pi22r    0.11, 22.71, 45.32, 67.60 deg  interpolator
-third harmonic added by a cell   -42.0 to -32.7 dBc             interpolator
-pair response to a harmonic      0.684 at 29.2 deg              interpolator
-converter share of a harmonic    0.373 at 41.7 deg              interpolator
-converter delay                  555 ps, +0.25 ps at 0.8 swing  interpolator
+unit delays                      103.05, 103.29, 106.42 ps      line
+line phase                       112.59 deg                     line
+\|B\|/\|A\|                      0.9944                         line
+quadrature error of the line     +0.35 deg                      line
+limiter input I/Q                0.656                          path
+I'-Q' separation (AM-PM)         86.27 deg                      path
+Q'/I' at the trunks              1.0004                         path
+trunk third harmonic             -26.1 dBc at -25.6 deg         path
+angle pi24, pi22, pi17, pi22r    0.07, 22.67, 45.29, 67.59 deg  interpolator
+third harmonic added by a cell   -39.8 to -28.5 dBc             interpolator
+pair response to a harmonic      0.679 at 26.6 deg              interpolator
+converter share of a harmonic    0.461 at 26.8 deg              interpolator
+converter delay                  496 ps, +1.16 ps at 0.8 swing  interpolator
 ===============================  =============================  ==================
 
 Bench
@@ -105,8 +105,8 @@ Each stage is biased at its crossing, both inputs at the common mode that the tr
 benches give, and its differential output noise is integrated from 1 MHz to 50 GHz. That
 noise divided by the stage's slope at its crossing in the transient benches is the stage's
 jitter, and the stages along the path to one output are summed in quadrature: the mux and
-five line units, the quadrature stage with its low-pass, four limiters, the fifth limiter
-with its low-pass, the drivers on a trunk, an interpolator and a converter. The converter
+five line units, the quadrature stage with its low-pass, six limiters, the pre-drivers
+with the low-pass, the drivers on a trunk, an interpolator and a converter. The converter
 is taken at its preamplifier output, because the mirror node after it has a gain of
 hundreds at the balanced operating point, which a passing edge does not see. The mirror
 node alone gave 3.15 ps at tt.
@@ -121,7 +121,7 @@ carrying 1 uA and the bench fails unless its noise from 0.1 to 1 GHz is within 0
 Results
 -------
 
-The model bench ran in the `signoff run` of `.ci/run` on a clean clone of commit f729a65:
+The model bench ran in the `signoff run` of `.ci/run` on a clean clone of commit 8f86d3d:
 the agreement row at tt and 1.0 GHz and the jitter row at every corner at 1.0 GHz. Model
 figures come from the model on the schematic blocks, top figures from the bench's own top
 run on the schematic core with the wire loads taken from the drawn core's extraction.
@@ -129,14 +129,14 @@ run on the schematic core with the wire loads taken from the drawn core's extrac
 ===========  ==========  ==========  ==========  ============  ===========  ===========
 corner       model RMS   top RMS     agreement   jitter (fs)   model steps  top steps
 ===========  ==========  ==========  ==========  ============  ===========  ===========
-tt           0.872 deg   0.644 deg   0.227 deg   1599          1.59 deg     1.13 deg
-ss_cold      1.314 deg   0.920 deg   0.393 deg   1509          2.30 deg     1.68 deg
-ss_hot       0.933 deg   0.784 deg   0.149 deg   2174          1.52 deg     1.49 deg
-ff_cold      1.096 deg   0.702 deg   0.393 deg   1326          1.95 deg     1.37 deg
+tt           1.062 deg   0.824 deg   0.238 deg   1625          1.74 deg     1.19 deg
+ss_cold      1.423 deg   1.101 deg   0.322 deg   1557          2.24 deg     1.46 deg
+ss_hot       1.176 deg   0.981 deg   0.194 deg   2382          1.71 deg     1.45 deg
+ff_cold      1.067 deg   0.796 deg   0.271 deg   1296          1.76 deg     1.26 deg
 ===========  ==========  ==========  ==========  ============  ===========  ===========
 
-The agreement row (0.5 deg at tt, aim 0.3 deg) is met with 0.227 deg; it is judged at tt
-alone, and the other corners agree within 0.4 deg. The model gives the larger error at
+The agreement row (0.5 deg at tt, aim 0.3 deg) is met with 0.238 deg; it is judged at tt
+alone, and the other corners agree within 0.33 deg. The model gives the larger error at
 every corner. An earlier run of the bench on commit 1bb5234, whose top run used the
 extracted core, gave 0.989 deg of top RMS at tt: at tt the model's phases then lay up to
 2.6 deg from the top run's (OUT3 and OUT11), because the schematic line gives a line phase
@@ -145,8 +145,9 @@ gives -1.2 deg, and because the model holds the swapped converters exactly half 
 apart. The model's converter parameters come from a converter driven by one clean pi24
 output, so it does not follow a converter that loses its input (as the top run on the
 extracted core did at ss_hot). The jitter estimate misses the stretch row's 400 fs at
-every corner. Its largest share is the fifth limiter with its low-pass (0.74 to 0.83 ps),
-where the low-pass leaves the slowest edge of the path.
+every corner. At tt its largest single stage is the pre-drivers with the low-pass
+(0.57 ps), where the low-pass leaves the slowest edge of the path, and the six limiters
+together give 1.18 ps.
 
 Planted fault
 -------------

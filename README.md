@@ -35,8 +35,8 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit f729a65
-(2026-12-23). The top rows simulate the schematic core with the wire loads taken from the
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 8f86d3d
+(2026-12-24). The top rows simulate the schematic core with the wire loads taken from the
 drawn core's extraction; core_step_error simulates the extracted layout of the core; the
 model row compares the Python model with a top run. Typical is tt, 1.2 V, 27 °C and
 1.0 GHz. The worst column is the worst of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and
@@ -46,32 +46,33 @@ every row.
 | figure | limit | typical | worst | bench | from |
 |---|---|---|---|---|---|
 | outputs in their slot (function) | 16 | 16 | 16 | top | schematic |
-| maximum step error (step_error) | 5° | 1.13° | 2.21° (ss_hot, 1.1 GHz) | top | schematic |
-| RMS step error (rms_error) | 2° | 0.64° | 1.24° (ss_cold, 1.1 GHz) | top | schematic |
-| INL (inl) | 6° | 1.29° | 2.38° (ss_cold, 1.1 GHz) | top | schematic |
-| maximum step error at the interpolator outputs (core_step_error) | 5° | 2.54° | 3.29° (ss_cold, 1.1 GHz) | core | extracted |
-| 3-sigma step error, 20 mismatch samples (step_error_mismatch) | 6° | missed: 13 samples unsettled, 7 at 18.7 to 50.1° | | top | schematic |
-| duty-cycle deviation (duty_cycle) | 4 % | 1.55 % | 3.22 % (ss_cold, 1.1 GHz) | top | schematic |
-| power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops on their own supply (power) | 28 mW | 23.9 mW | | top | schematic |
-| test-mode delay error (testmode_delay) | 8 % | 0.20 % | 1.91 % (ss_hot) | tmode | schematic |
-| bias loop phase margin, whole macro on VBN (bias_stability) | 60° | 84.4° | 82.3° (ff_cold) | loop | schematic |
+| maximum step error (step_error) | 5° | 1.19° | 2.10° (ss_cold, 1.1 GHz) | top | schematic |
+| RMS step error (rms_error) | 2° | 0.82° | 1.53° (ss_cold, 1.1 GHz) | top | schematic |
+| INL (inl) | 6° | 1.69° | 2.96° (ss_cold, 1.1 GHz) | top | schematic |
+| maximum step error at the interpolator outputs (core_step_error) | 5° | 2.18° | 2.89° (ss_hot, 1.1 GHz) | core | extracted |
+| 3-sigma step error, 20 mismatch samples (step_error_mismatch) | 6° | missed: 8 samples unsettled, 12 at 13.7 to 40.3° | | top | schematic |
+| duty-cycle deviation (duty_cycle) | 4 % | 0.36 % | 0.86 % (ss_cold, 0.9 GHz) | top | schematic |
+| power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops on their own supply (power) | 28 mW | 23.5 mW | | top | schematic |
+| test-mode delay error (testmode_delay) | 8 % | 0.19 % | 2.42 % (ss_hot) | tmode | schematic |
+| bias loop phase margin, whole macro on VBN (bias_stability) | 60° | 84.0° | 81.8° (ff_cold) | loop | schematic |
 | start-up time (startup) | 1000 ns | 57.5 ns | 143 ns (ss_hot) | startup | schematic |
-| model against top run, RMS step error (model_agreement) | 0.5° | 0.23° | | model | model and schematic |
-| added jitter, stretch target, missed (jitter) | 400 fs | 1599 fs | 2174 fs (ss_hot) | model | estimate from .noise on the schematic |
+| model against top run, RMS step error (model_agreement) | 0.5° | 0.24° | | model | model and schematic |
+| added jitter, stretch target, missed (jitter) | 400 fs | 1625 fs | 2382 fs (ss_hot) | model | estimate from .noise on the schematic |
 | counter bench failures and unknowns after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | logic | RTL in Icarus |
 | counter setup and hold slack, 0.65 ns, 5 % derate (flow_setup, flow_hold) | 0 ns | 0.0105 and 0.1236 ns | | flow | routed counter |
 | drawn core DRC errors and LVS | 0, match | 0, match | | drc, lvs | layout |
 
 The mismatch row is missed by a wide margin, with the rows of the review that need
 ac-coupled I and Q paths and a faster converter (signoff/pending lists each with its
-figure). The five limiters of each path are dc coupled, so offsets add up along them: the
-duty error of I' and Q' has a sigma of 37.4° under mismatch, and an input clock at 45 or
-55 % duty loses the outputs. The converter takes 556 ps at tt against 150 ps, with a delay
-sigma of 22.6 ps. The whole macro on the extracted core keeps its 16 phases at tt, but its
-converters lose outputs at ss_hot, so the top rows still run the schematic core. The
-counter, through the kit's OpenROAD flow, fits a 91.2 by 94.5 µm die with 1822 µm² of
-cells at 58 % utilisation of its core (the flow bench's run in the same CI run,
-6_report.log).
+figure). The six limiters of each path are dc coupled, so offsets add up along them: the
+duty error of I' and Q' has a sigma of 27.4° under mismatch, and an input clock at 45 or
+55 % duty loses the outputs. The converter takes 493 ps at tt against 150 ps, with a delay
+sigma of 16.7 ps. On the extracted core the macro keeps its 16 phases at ss_hot and
+1.1 GHz, but its INL there is 6.15° against 6° (`signoff sim` of commit dc90ec9 with the
+core's layout key put back in a scratch copy), so the top rows still run the schematic
+core. The counter, through the kit's OpenROAD flow, fits a 91.2 by 94.5 µm die with
+1822 µm² of cells at 58 % utilisation of its core (the flow bench's run in the same CI
+run, 6_report.log).
 
 ![jwl_core layout](doc/jwl_core_layout.png)
 
@@ -89,11 +90,12 @@ and prints its wall time and the longest ngspice runs):
 
     make test
 
-The clean-clone run of commit 75796ac, alone on the machine, took 1476 s of wall time on
-8 cores; those of ec5ae35 and 7e2fe92 took 1461 and 1813 s (design notes). The longest
-ngspice runs take about 170 to 200 s of CPU (top at ss_cold, tmode at ss_hot). `make top` took
-87 s of CPU on a quiet machine. Beside other runs, a top run at tt took 147 s of CPU on
-the schematic core and 165 s on the extracted core.
+The clean-clone run of commit 8f86d3d took 1300 s of wall time on 8 cores, with only
+idle runs of other work beside it; earlier runs took 1461 to 1813 s (design notes). Its
+longest ngspice runs took 144 to 160 s of CPU (top at ss_cold, tmode at ff_cold).
+`make top` took 96 s of CPU and 95 s of wall time on a clean clone of commit 8f86d3d,
+beside the model's frequency record. A top run at tt on the extracted core took 165 s of
+CPU on commit f729a65, beside other runs.
 
 Other targets:
 
@@ -125,8 +127,8 @@ Other targets:
 signoff/pending lists every row that is not met and every part not yet built, each with its
 figure: the mismatch row, the I/Q duty under mismatch, the input-duty rows, quadrature,
 harmonic, interpolator amplitude, the 22:9 interpolator angle and the converter rows; the
-larger interpolator pairs and tails (FC2, FC3), the line's tap loads (FC6), the
-whole-macro start-up bench in CI (FC8) and the top rows on the extracted core (DR12). An
+larger interpolator pairs and tails (FC2, FC3), the whole-macro start-up bench in CI
+(FC8) and the top rows on the extracted core (DR12). An
 ac-coupled candidate core met the I/Q duty figure but missed corner rows that this circuit
 meets, so it was not adopted. Its three recorded attempts at the mismatch row, and every
 other design failure, are in doc/design_notes.rst; doc/design_review.rst gives each
