@@ -166,28 +166,27 @@ the noise, and writes a table of each record to build/records. Every figure belo
 from the model, none from a top run, at BTRIM 100 unless stated, and no point failed.
 
 The step error against frequency (``make model-sweep``) ran at tt from 0.8 to 1.2 GHz in
-10 MHz steps, 41 points, first on commit 3b26117 (23.6 min of CPU) and again on commit
-f729a65, which gave the same figures to the four printed digits. ``make model-sweep``
-writes the whole table to doc/model_sweep.txt (generated, with its commit), from which the
-datasheet draws its step-error curve.
+10 MHz steps, 41 points, on commit 8f86d3d. ``make model-sweep`` writes the whole table to
+doc/model_sweep.txt (generated, with its commit), from which the datasheet draws its
+step-error curve.
 
 ==========  ================  ===========  ========================
 fin (GHz)   max step (deg)    RMS (deg)    RMS at interpolator out
 ==========  ================  ===========  ========================
-0.80        1.48              1.20         2.28
-0.85        1.46              0.99         2.12
-0.90        1.58              0.92         2.09
-0.95        1.56              0.86         2.00
-1.00        1.59              0.87         1.93
-1.05        1.56              0.90         1.83
-1.10        1.62              0.99         1.81
-1.15        1.65              1.08         1.77
-1.20        1.71              1.16         1.75
+0.80        1.79              1.20         2.01
+0.85        1.73              1.05         1.82
+0.90        1.74              1.00         1.72
+0.95        1.74              1.01         1.67
+1.00        1.74              1.06         1.63
+1.05        1.84              1.15         1.62
+1.10        1.96              1.26         1.63
+1.15        2.06              1.39         1.68
+1.20        2.13              1.51         1.72
 ==========  ================  ===========  ========================
 
-Over all 41 points the maximum step lies between 1.45 and 1.71 deg and the RMS error
-between 0.86 and 1.20 deg, its least near 0.98 GHz. The RMS error at the interpolator
-outputs falls from 2.28 to 1.75 deg as the frequency rises.
+Over all 41 points the maximum step lies between 1.71 and 2.13 deg and the RMS error
+between 0.98 and 1.51 deg, its least near 0.94 GHz. The RMS error at the interpolator
+outputs is least near 1.06 GHz (1.60 deg) and greatest at 0.8 GHz (2.01 deg).
 
 Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points, on
 commit 3b26117; the model, its block decks and the cells have not changed since in what
