@@ -61,11 +61,9 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        (doc/tmode_top.rst).
      - Run. The whole macro in test mode took 12 to 23 minutes of wall time a corner on a
        shared machine (at ff_cold, beside a CI run, it once passed the sign-off command's
-       30-minute time-out and ran in 23 minutes on its second try), and its CODE agreed with the
-       reduced bench's within one count at every corner (141 against 142 at tt,
-       doc/tmode_top.rst, commit 198bf66). That record predates the tap loads, the sixth
-       limiters, the pre-drivers and the present converter, and was not run again. CI keeps
-       the reduced bench.
+       30-minute time-out). On commit 8f86d3d its CODE agreed with the reduced bench's
+       within one count at every corner (135 against 134 at tt, doc/tmode_top.rst), with
+       a delay error of 0.18 to 1.81 %. CI keeps the reduced bench.
    * - DR6
      - A running input clock pulls the ring.
      - risks testmode_delay

@@ -189,24 +189,22 @@ between 0.98 and 1.51 deg, its least near 0.94 GHz. The RMS error at the interpo
 outputs is least near 1.06 GHz (1.60 deg) and greatest at 0.8 GHz (2.01 deg).
 
 Every BTRIM code at every corner (``make model-btrim``) ran at 1.0 GHz, 32 points, on
-commit 3b26117; the model, its block decks and the cells have not changed since in what
-this record reads. Each
-point ran twice, once for each of the bench's two rows, and model/records.py checks that
-both runs gave the same figures. The 64 runs took 45.5 min of CPU.
+commit 8f86d3d. Each point ran twice, once for each of the bench's two rows, and
+model/records.py checks that both runs gave the same figures.
 
 =======  ==========================================  ==========================================
 BTRIM    max step, tt / ss_cold / ss_hot / ff_cold   RMS, tt / ss_cold / ss_hot / ff_cold
 =======  ==========================================  ==========================================
-000      0.85 / 2.03 / 1.60 / 1.13                   0.44 / 1.24 / 0.92 / 0.67
-001      0.99 / 2.14 / 1.35 / 1.41                   0.58 / 1.28 / 0.78 / 0.81
-010      1.27 / 2.23 / 1.28 / 1.65                   0.71 / 1.30 / 0.83 / 0.93
-011      1.46 / 2.28 / 1.41 / 1.83                   0.80 / 1.31 / 0.89 / 1.03
-100      1.59 / 2.30 / 1.52 / 1.95                   0.87 / 1.31 / 0.93 / 1.10
-101      1.67 / 2.29 / 1.59 / 2.00                   0.92 / 1.31 / 0.96 / 1.14
-110      1.73 / 2.26 / 1.64 / 1.99                   0.97 / 1.30 / 0.98 / 1.18
-111      1.77 / 2.21 / 1.67 / 1.93                   1.01 / 1.28 / 0.99 / 1.22
+000      1.03 / 2.24 / 0.84 / 1.13                   0.56 / 1.50 / 0.59 / 0.66
+001      1.38 / 2.24 / 1.26 / 1.40                   0.77 / 1.50 / 0.85 / 0.82
+010      1.57 / 2.22 / 1.50 / 1.53                   0.91 / 1.48 / 1.02 / 0.92
+011      1.67 / 2.23 / 1.64 / 1.59                   1.00 / 1.45 / 1.12 / 1.01
+100      1.74 / 2.24 / 1.71 / 1.76                   1.06 / 1.42 / 1.18 / 1.07
+101      1.88 / 2.23 / 1.74 / 1.92                   1.11 / 1.39 / 1.21 / 1.13
+110      1.98 / 2.21 / 1.79 / 2.05                   1.15 / 1.37 / 1.23 / 1.18
+111      2.07 / 2.19 / 1.87 / 2.14                   1.18 / 1.35 / 1.24 / 1.22
 =======  ==========================================  ==========================================
 
-The lower codes give the lower step errors at tt and ff_cold, and ss_cold stays between
-2.0 and 2.3 deg at every code. The model sees no failure of the circuit at any code, and
-the top run at these points was not made.
+The lower codes give the lower step errors at tt, ss_hot and ff_cold, and ss_cold stays
+between 2.19 and 2.24 deg at every code. The model sees no failure of the circuit at any
+code, and the top run at these points was not made.
