@@ -91,7 +91,10 @@ and prints its wall time and the longest ngspice runs):
     make test
 
 The clean-clone run of commit 8f86d3d took 1300 s of wall time on 8 cores, with only
-idle runs of other work beside it; earlier runs took 1461 to 1813 s (design notes). Its
+idle runs of other work beside it. The run of ad8c560, with the same circuit and the same
+figures, took 1758 s with no other run of this project beside it, because each ngspice
+run took about 30 % more CPU (210 s for the top at ss_cold against 159 s). Earlier runs took 1461 to 1813 s
+(design notes), so the margin under 30 minutes is small. Its
 longest ngspice runs took 144 to 160 s of CPU (top at ss_cold, tmode at ff_cold).
 `make top` took 96 s of CPU and 95 s of wall time on a clean clone of commit 8f86d3d,
 beside the model's frequency record. A top run at tt on the extracted core took 165 s of
