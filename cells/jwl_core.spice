@@ -14,7 +14,7 @@ xqq BP BN AN AP QP QN VBN VDD VSS jwl_pi17
 xfi0 IP IN I0P I0N VSS jwl_lpf
 xfq0 QP QN Q0P Q0N VSS jwl_lpf
 
-* limiters, six, because the drawn line reaches 140 deg at ss_hot and 1.1 GHz
+* limiters, six, because the drawn line reaches about 137 deg at ss_hot and 1.1 GHz
 xli1 I0P I0N I1P I1N VBN VDD VSS jwl_cml_unit
 xli2 I1P I1N I2P I2N VBN VDD VSS jwl_cml_unit
 xli3 I2P I2N I3P I3N VBN VDD VSS jwl_cml_unit

@@ -231,7 +231,7 @@ less than their design current at tt. That difference was not broken down.
      - 2.5 mA
    * - eight interpolators
      - 6.0 mA
-   * - seventeen converters, 279 µA each in the c2c bench with their output load
+   * - seventeen converters, 279 µA each in the c2c bench at tt with their output load (CI run of 8f86d3d)
      - 4.7 mA
    * - total
      - about 20.5 mA

@@ -59,7 +59,8 @@ Biased tap loads burned 3 mA
 
 Limiter ratio behind the extracted line
    With the wire estimates of a and b taken again from the extraction, the schematic's line
-   put about 139 deg between A and B at ss_hot and 1.1 GHz, and the I/Q ratio after five
+   put about 137 deg between A and B at ss_hot and 1.1 GHz (346 ps from its three unit
+   delays in the top bench at ss_hot), and the I/Q ratio after five
    limiters read 1.029 there against 1.03. On the extracted core it read 1.034. A sixth
    limiter on each path brought it to 1.010 on the schematic and 1.012 on the extracted
    core (top bench at ss_hot and 1.1 GHz) for 0.6 mW.

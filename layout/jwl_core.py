@@ -669,7 +669,7 @@ def core():
         groups, last = [], [start]
         while not set(outputs(last[0])) <= set(trunks):
             feed = outputs(last[0])
-            last = [one["name"] for one in spec["elements"] if one["nodes"][:2] == feed and one["model"] != "cparasitic"]
+            last = [one["name"] for one in spec["elements"] if one["nodes"][:2] == feed and ly.cell(one["model"]) is not None]
             groups.append(last)
         paths[side] = groups
 

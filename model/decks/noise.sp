@@ -39,8 +39,9 @@ vma ma 0 dc {limitcm} ac 1
 vmb mb 0 dc {limitcm}
 xm1 ma mb mop mon vbn vdd 0 jwl_cml_unit
 xm2 ma mb mop mon vbn vdd 0 jwl_cml_unit
-xcwmop mop 0 cparasitic c=10f
-xcwmon mon 0 cparasitic c=10f
+xcwmop mop 0 cparasitic c=12f
+xcwmon mon 0 cparasitic c=12f
+xccmo mop mon cparasitic c=4f
 xmf mop mon m4p m4n 0 jwl_lpf
 xmd m4p m4n mdp mdn vbn vdd 0 jwl_cml_unit
 xcwmp m4p 0 cparasitic c=25f
