@@ -37,10 +37,10 @@ Pins
      - differential clock, 0.9 to 1.1 GHz, rail to rail from 50 Ω with 40 ps edges
    * - IREF
      - input
-     - reference current, 50 µA into the pin
+     - reference current, 50 µA drawn out of the pin by a sink to VSS
    * - BTRIM[2:0]
      - input
-     - swing trim of every CML stage, static, default 100
+     - swing trim of every CML stage, static; only 100 is specified
    * - TEST
      - input
      - 1 closes the delay line into a ring for the test mode
@@ -80,8 +80,10 @@ The test-mode counter (rtl/jwl_tm_counter.sv) is a standard-cell block beside th
      - high when CODE holds a finished count
 
 BTRIM scales the reference swing VSW of the replica bias by 0.8 + 0.05·code, so code 000
-gives −20 % and code 111 gives +15 %. Every figure in this datasheet is taken at the
-default code 100.
+gives −20 % and code 111 gives +15 %. Only code 100 is specified, and every figure in this
+datasheet is taken at it. Code 000 fails at ss_hot and 1.1 GHz on the extracted core,
+where 5 of the 16 outputs leave their slots (``signoff sim`` of the top bench on the
+extracted core, commit 0081292).
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +260,17 @@ reason; and the converter rows, where the converter takes 493 ps at tt against 1
 ac-coupled candidate core that met the I/Q duty figure but missed corner rows that this
 circuit meets, and the converter candidates, are described in doc/design_notes.rst with
 the other design failures.
+
+The top rows come from the schematic core with estimated wire loads; the specification
+states the step and RMS errors on the extracted core. On the extracted core the step, RMS
+and duty errors are larger, and at ss_hot and 1.1 GHz INL fails (6.15° against 6°), with a
+step of 3.65°, an RMS error of 1.90° and a duty error of 3.07 %. At tt and 1.0 GHz the
+extracted core gives a step of 1.55°, an RMS error of 0.98° and a duty error of 0.49 %,
+against 1.19°, 0.82° and 0.36 % in the table; its INL there is 0.99°. Both points are
+``signoff sim`` runs of the top bench with the extracted core in place of the schematic
+core, on commit 0081292; the other corners and frequencies were not run on the extracted
+core.
+
+step_error_wide, a stretch target, is met on the schematic core. On the extracted core it
+fails at ss_hot and 1.2 GHz, where outputs leave their slots (8 of 16 in their slot, a
+maximum step of 7.54° against 6°, the same kind of run on commit 0081292).

@@ -5,8 +5,8 @@ model/jewel_model.py computes the sixteen output phases from a handful of block
 parameters, and model/bench.py, the command bench ``model`` in signoff/jewel.toml, takes
 those parameters from its own block benches at the run's corner, runs the model, runs the
 whole circuit once and compares the two. The block benches simulate the schematic cells
-with their estimated wire loads. The top run simulates the drawn core from its
-extraction, as the top bench does.
+with their estimated wire loads. The top run simulates the schematic core with its
+estimated wire loads (cells/jwl_core.spice), as the top bench does.
 
 Equations
 ---------
@@ -163,7 +163,8 @@ Long records
 
 ``make model-records`` runs the model alone on its block benches, without the top run and
 the noise, and writes a table of each record to build/records. Every figure below comes
-from the model, none from a top run, at BTRIM 100 unless stated, and no point failed.
+from the model at BTRIM 100 unless stated, and no point of the model failed; the one top
+run below is named as such.
 
 The step error against frequency (``make model-sweep``) ran at tt from 0.8 to 1.2 GHz in
 10 MHz steps, 41 points, on commit 8f86d3d. ``make model-sweep`` writes the whole table to
@@ -205,6 +206,9 @@ BTRIM    max step, tt / ss_cold / ss_hot / ff_cold   RMS, tt / ss_cold / ss_hot 
 111      2.07 / 2.19 / 1.87 / 2.14                   1.18 / 1.35 / 1.24 / 1.22
 =======  ==========================================  ==========================================
 
-The lower codes give the lower step errors at tt, ss_hot and ff_cold, and ss_cold stays
-between 2.19 and 2.24 deg at every code. The model sees no failure of the circuit at any
-code, and the top run at these points was not made.
+In these model figures at 1.0 GHz the lower codes give the lower step errors at tt, ss_hot
+and ff_cold, and ss_cold stays between 2.19 and 2.24 deg at every code. The model sees no
+failure of the circuit at any code, and the top run at these points was not made. On the
+extracted core code 000 fails at ss_hot and 1.1 GHz, where 5 of the 16 outputs leave
+their slots (``signoff sim`` of the top bench on the extracted core, commit 0081292), so
+only code 100 is specified.
