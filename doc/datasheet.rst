@@ -40,7 +40,7 @@ Pins
      - reference current, 50 µA drawn out of the pin by a sink to VSS
    * - BTRIM[2:0]
      - input
-     - swing trim of every CML stage, static; only 100 is specified
+     - swing trim of every CML stage, static, default 100
    * - TEST
      - input
      - 1 closes the delay line into a ring for the test mode
@@ -262,14 +262,14 @@ circuit meets, and the converter candidates, are described in doc/design_notes.r
 the other design failures.
 
 The top rows come from the schematic core with estimated wire loads; the specification
-states the step and RMS errors on the extracted core. On the extracted core the step, RMS
-and duty errors are larger, and at ss_hot and 1.1 GHz INL fails (6.15° against 6°), with a
-step of 3.65°, an RMS error of 1.90° and a duty error of 3.07 %. At tt and 1.0 GHz the
-extracted core gives a step of 1.55°, an RMS error of 0.98° and a duty error of 0.49 %,
-against 1.19°, 0.82° and 0.36 % in the table; its INL there is 0.99°. Both points are
-``signoff sim`` runs of the top bench with the extracted core in place of the schematic
-core, on commit 0081292; the other corners and frequencies were not run on the extracted
-core.
+states the step and RMS errors on the extracted core. At the two points run on the
+extracted core its step, RMS and duty errors are larger than the table's, and at ss_hot and
+1.1 GHz INL fails (6.15° against 6°), with a step of 3.65°, an RMS error of 1.90° and a duty
+error of 3.07 %. At tt and 1.0 GHz the extracted core gives a step of 1.55°, an RMS error
+of 0.98° and a duty error of 0.49 %, against 1.19°, 0.82° and 0.36 % in the table; its INL
+there is 0.99°. Both points are ``signoff sim`` runs of the top bench with the extracted
+core in place of the schematic core, on commit 0081292; the other corners and frequencies
+were not run on the extracted core.
 
 step_error_wide, a stretch target, is met on the schematic core. On the extracted core it
 fails at ss_hot and 1.2 GHz, where outputs leave their slots (8 of 16 in their slot, a

@@ -163,8 +163,7 @@ Long records
 
 ``make model-records`` runs the model alone on its block benches, without the top run and
 the noise, and writes a table of each record to build/records. Every figure below comes
-from the model at BTRIM 100 unless stated, and no point of the model failed; the one top
-run below is named as such.
+from the model, none from a top run, at BTRIM 100 unless stated, and no point failed.
 
 The step error against frequency (``make model-sweep``) ran at tt from 0.8 to 1.2 GHz in
 10 MHz steps, 41 points, on commit 8f86d3d. ``make model-sweep`` writes the whole table to
@@ -209,6 +208,5 @@ BTRIM    max step, tt / ss_cold / ss_hot / ff_cold   RMS, tt / ss_cold / ss_hot 
 In these model figures at 1.0 GHz the lower codes give the lower step errors at tt, ss_hot
 and ff_cold, and ss_cold stays between 2.19 and 2.24 deg at every code. The model sees no
 failure of the circuit at any code, and the top run at these points was not made. On the
-extracted core code 000 fails at ss_hot and 1.1 GHz, where 5 of the 16 outputs leave
-their slots (``signoff sim`` of the top bench on the extracted core, commit 0081292), so
-only code 100 is specified.
+extracted core code 000 fails at ss_hot and 1.1 GHz (the top run in the datasheet's BTRIM
+paragraph), so only code 100 is specified.
