@@ -5,7 +5,7 @@ FIN ?= 1e9
 TOP_RUN := build/signoff/jewel.sim.top/spec/top
 TMODE_RUN := build/signoff/jewel.sim.tmode/spec/tmode
 
-.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout extracted layout-png tmode-constants tmode-top flow datasheet model-records model-sweep model-btrim clean
+.PHONY: top test pytest signoff signoff-macro signoff-core rtl layout latchup extracted layout-png tmode-constants tmode-top flow datasheet model-records model-sweep model-btrim clean
 
 # main job: the whole circuit once at typical, sixteen phases and step errors
 # signoff sim exits 1 on a missed row as on a failed run, so the run is judged by its record
@@ -34,8 +34,8 @@ build/tmode_top/reduced/%: rtl
 build/tmode_top/whole/%: rtl
 	signoff sim -D tmode_deck=benches/tmode_top.sp $(CONFIG) tmode --corner $* --at running=0 -j 1 --out $@ || true
 
-# tests: measurement code, then the whole sign-off
-test: rtl pytest signoff
+# tests: measurement code, the core's latch-up spacing, then the whole sign-off
+test: rtl pytest latchup signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -56,6 +56,10 @@ layout:
 	mkdir -p build/layout/schematic
 	for file in cells/*.spice; do sed '/cparasitic/d' $$file > build/layout/schematic/$${file#cells/}; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/jwl_core.py
+
+# LU.b for each part of every N+ diffusion, which the kit's deck checks only per shape
+latchup: layout
+	klayout -zz -rd gds=build/layout/jwl_core.gds -r tools/latchup.py
 
 # the core as both configurations simulate it: Magic's extraction (signoff extract, with
 # the project's own netlist set aside) and its parallel fingers merged into one device each

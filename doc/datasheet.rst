@@ -244,7 +244,10 @@ Layout
 The core (line with its tap loads, quadrature stage, low-pass sections, limiters,
 pre-drivers, drivers and interpolators)
 is drawn by layout/jwl_core.py from the kit's parametric cells, with zero DRC errors and an
-LVS match. The converters, mux and bias are not drawn yet.
+LVS match. Every part of each N+ diffusion lies within 20 µm of a substrate tie, as LU.b
+requires. The kit's deck checks LU.b only for whole shapes, so ``make latchup``
+(tools/latchup.py, part of ``make test``) measures each part. The converters, mux and bias
+are not drawn yet.
 
 .. image:: jwl_core_layout.png
 

@@ -435,6 +435,15 @@ Mismatch run at ss_cold
    nominal run at the same point gave 16 outputs and a 1.68 deg maximum step. The paths'
    offsets add up through the five dc-coupled limiters (FC11) at ss_cold as at tt.
 
+Tap load out of latch-up reach
+   The line input's tap load, which has no unit above it, had its eight rows of fingers
+   over one substrate tie at its foot. Part of its top row lay farther than 20 µm from
+   every tie, against LU.b (7.6 µm of the row's 10 µm, as ``make latchup`` finds on the
+   layout with the upper tie taken out). The kit's deck passed it, because it flags only
+   N+ shapes that no sized tie touches, and one end of that row was in reach. The tap
+   cell now has a second tie above its rows, as the amplifier cells have, and
+   ``make latchup`` measures each part of every N+ diffusion.
+
 Separated signal halves came out unbalanced
    Every cell's tracks and buses were ordered with the true halves on one side of the
    supplies and the complements on the other, to cut the coupling between the halves of

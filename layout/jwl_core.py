@@ -478,6 +478,11 @@ def capacitors(name):
         for net, found in row(cell, (widest - row_width(length, fingers)) / 2, y0, width, length, strips, gates).items():
             buses.setdefault(net, []).extend(found)
         y = y0 + above + 1.0
+
+    # a second substrate tie above the rows of a tall cell, for the latch-up spacing
+    if y > 16.0:
+        buses["VSS"].append([ptap(cell, 0, widest, y), -0.1, widest])
+        y += 1.0
     channel(cell, buses, spec["ports"], 0.6, -0.3, y + 0.3, direction(spec["ports"]))
     return cell
 
