@@ -83,7 +83,7 @@ BTRIM scales the reference swing VSW of the replica bias by 0.8 + 0.05·code, so
 gives −20 % and code 111 gives +15 %. Only code 100 is specified, and every figure in this
 datasheet is taken at it. Code 000 fails at ss_hot and 1.1 GHz on the extracted core,
 where 5 of the 16 outputs leave their slots (``signoff sim`` of the top bench on the
-extracted core, commit 0081292).
+extracted core, commit e505323).
 
 .. list-table::
    :header-rows: 1
@@ -267,13 +267,13 @@ the other design failures.
 The top rows come from the schematic core with estimated wire loads; the specification
 states the step and RMS errors on the extracted core. At the two points run on the
 extracted core its step, RMS and duty errors are larger than the table's, and at ss_hot and
-1.1 GHz INL fails (6.15° against 6°), with a step of 3.65°, an RMS error of 1.90° and a duty
-error of 3.07 %. At tt and 1.0 GHz the extracted core gives a step of 1.55°, an RMS error
-of 0.98° and a duty error of 0.49 %, against 1.19°, 0.82° and 0.36 % in the table; its INL
-there is 0.99°. Both points are ``signoff sim`` runs of the top bench with the extracted
-core in place of the schematic core, on commit 0081292; the other corners and frequencies
+1.1 GHz INL fails (6.23° against 6°), with a step of 3.68°, an RMS error of 1.92° and a duty
+error of 3.12 %. At tt and 1.0 GHz the extracted core gives a step of 1.55°, an RMS error
+of 0.99° and a duty error of 0.50 %, against 1.19°, 0.82° and 0.36 % in the table; its INL
+there is 1.03°. Both points are ``signoff sim`` runs of the top bench with the extracted
+core in place of the schematic core, on commit e505323; the other corners and frequencies
 were not run on the extracted core.
 
 step_error_wide, a stretch target, is met on the schematic core. On the extracted core it
 fails at ss_hot and 1.2 GHz, where outputs leave their slots (8 of 16 in their slot, a
-maximum step of 7.54° against 6°, the same kind of run on commit 0081292).
+maximum step of 7.64° against 6°, the same kind of run on commit e505323).

@@ -122,9 +122,9 @@ tt, ss_cold, ss_hot and ff_cold, unless the entry names another run.
        3 at 1.1 GHz) behind an intact core (16 phases, 2.84 deg at the interpolator
        outputs), because the first converter does not follow 113 mV of input. With the
        present converter, six limiters and the pre-drivers, the extracted macro keeps its
-       16 outputs at ss_hot and 1.1 GHz but reads 6.15 deg of INL against 6 (``signoff
-       sim`` on the extracted core, commit 0081292), because the converters turn the
-       extracted core's 1.26 % duty error into 3.07 %. The top rows
+       16 outputs at ss_hot and 1.1 GHz but reads 6.23 deg of INL against 6 (``signoff
+       sim`` on the extracted core, commit e505323), because the converters turn the
+       extracted core's 1.28 % duty error into 3.12 %. The top rows
        therefore still run the schematic core with the extracted wire loads.
 
 Review of the first cut

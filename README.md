@@ -68,7 +68,7 @@ figure). The six limiters of each path are dc coupled, so offsets add up along t
 duty error of I' and Q' has a sigma of 27.4° under mismatch, and an input clock at 45 or
 55 % duty loses the outputs. The converter takes 493 ps at tt against 150 ps, with a delay
 sigma of 16.7 ps. On the extracted core the macro keeps its 16 phases at ss_hot and
-1.1 GHz, but its INL there is 6.15° against 6° (`signoff sim` of commit dc90ec9 with the
+1.1 GHz, but its INL there is 6.23° against 6° (`signoff sim` of commit e505323 with the
 core's layout key put back in a scratch copy), so the top rows still run the schematic
 core. The counter, through the kit's OpenROAD flow, fits a 91.2 by 94.5 µm die with
 1822 µm² of cells at 58 % utilisation of its core (the flow bench's run in the same CI
