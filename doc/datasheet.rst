@@ -143,7 +143,7 @@ Characteristics
 
 The table gives every row of the sign-off, with its least, typical and greatest value over
 the corners and frequencies at which the row is judged, from the `signoff run` of
-`.ci/run` on a clean clone of commit 8f86d3d (tools/datasheet.py, ``make datasheet``).
+`.ci/run` on a clean clone of commit 1aefbcb (tools/datasheet.py, ``make datasheet``).
 Typical is tt at 1.0 GHz and 50 % input duty, or the first tt point of a row that is not
 judged at 1.0 GHz; a row judged on mismatch samples alone has no typical value. The
 netlist column says whether the figure comes from the schematic (with wire loads taken

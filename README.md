@@ -35,8 +35,8 @@ from Q to −I. The circuit is sg13_lv MOS with rppd loads, for 1.08 to 1.32 V a
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 8f86d3d
-(2026-12-24). The top rows simulate the schematic core with the wire loads taken from the
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 1aefbcb
+(2026-12-25). The top rows simulate the schematic core with the wire loads taken from the
 drawn core's extraction; core_step_error simulates the extracted layout of the core; the
 model row compares the Python model with a top run. Typical is tt, 1.2 V, 27 °C and
 1.0 GHz. The worst column is the worst of tt, ss_cold, ss_hot and ff_cold at 0.9, 1.0 and
@@ -49,7 +49,7 @@ every row.
 | maximum step error (step_error) | 5° | 1.19° | 2.10° (ss_cold, 1.1 GHz) | top | schematic |
 | RMS step error (rms_error) | 2° | 0.82° | 1.53° (ss_cold, 1.1 GHz) | top | schematic |
 | INL (inl) | 6° | 1.69° | 2.96° (ss_cold, 1.1 GHz) | top | schematic |
-| maximum step error at the interpolator outputs (core_step_error) | 5° | 2.18° | 2.89° (ss_hot, 1.1 GHz) | core | extracted |
+| maximum step error at the interpolator outputs (core_step_error) | 5° | 2.20° | 2.90° (ss_hot, 1.1 GHz) | core | extracted |
 | 3-sigma step error, 20 mismatch samples (step_error_mismatch) | 6° | missed: 8 samples unsettled, 12 at 13.7 to 40.3° | | top | schematic |
 | duty-cycle deviation (duty_cycle) | 4 % | 0.36 % | 0.86 % (ss_cold, 0.9 GHz) | top | schematic |
 | power at 1.2 V, 27 °C, 1.0 GHz, load flip-flops on their own supply (power) | 28 mW | 23.5 mW | | top | schematic |
@@ -85,17 +85,20 @@ figures:
     make top
 
 The tests run the unit tests of the measurement code, the model and the tools, the
-latch-up spacing of the drawn core, and then the whole sign-off of the macro and the drawn core (`make -j2 test`; `.ci/run` calls it,
-and prints its wall time and the longest ngspice runs):
+latch-up spacing of the drawn core, and then the whole sign-off of the macro and the drawn
+core (`make -j2 test`; `.ci/run` calls it, and prints its wall time and the longest
+ngspice runs):
 
     make test
 
-The clean-clone run of commit 8f86d3d took 1300 s of wall time on 8 cores, with only
-idle runs of other work beside it. The run of ad8c560, with the same circuit and the same
-figures, took 1758 s with no other run of this project beside it, because each ngspice
-run took about 30 % more CPU (210 s for the top at ss_cold against 159 s). Earlier runs took 1461 to 1813 s
-(design notes), so the margin under 30 minutes is small. Its
-longest ngspice runs took 144 to 160 s of CPU (top at ss_cold, tmode at ff_cold).
+The clean-clone run of commit 1aefbcb took 2594 s of wall time on 8 cores, over the
+30 minutes that CI aims at, with no other run of this project beside it. Its longest
+ngspice runs, the top bench at ss_cold, took 302 to 316 s of CPU each. The same decks took
+224 to 232 s in the run of commit 5f0db54 (1793 s of wall time), 210 s in the run of
+ad8c560 (1758 s) and 159 s in the run of 8f86d3d (1300 s), so the wall time follows
+the CPU time that each ngspice run gets on the machine. Earlier runs took 1461 to 1813 s
+(design notes).
+
 `make top` took 96 s of CPU and 95 s of wall time on a clean clone of commit 8f86d3d,
 beside the model's frequency record. A top run at tt on the extracted core took 165 s of
 CPU on commit f729a65, beside other runs.
