@@ -265,14 +265,15 @@ circuit meets, and the converter candidates, are described in doc/design_notes.r
 the other design failures.
 
 The top rows come from the schematic core with estimated wire loads; the specification
-states the step and RMS errors on the extracted core. At the two points run on the
-extracted core its step, RMS and duty errors are larger than the table's, and at ss_hot and
+states the step and RMS errors on the extracted core. At ss_hot, 1.1 GHz and at tt, 1.0 GHz
+the extracted core's step, RMS and duty errors are larger than the table's, and at ss_hot and
 1.1 GHz INL fails (6.23° against 6°), with a step of 3.68°, an RMS error of 1.92° and a duty
 error of 3.12 %. At tt and 1.0 GHz the extracted core gives a step of 1.55°, an RMS error
 of 0.99° and a duty error of 0.50 %, against 1.19°, 0.82° and 0.36 % in the table; its INL
-there is 1.03°. Both points are ``signoff sim`` runs of the top bench with the extracted
-core in place of the schematic core, on commit e505323; the other corners and frequencies
-were not run on the extracted core.
+there is 1.03°. At ss_hot, 1.0 GHz and at ss_cold, 1.1 GHz the step, RMS, INL and duty rows
+are met (INL 3.07° and 2.75°). All four points are ``signoff sim`` runs of the top bench with
+the extracted core in place of the schematic core, on commit e505323; the other corners and
+frequencies were not run on the extracted core.
 
 step_error_wide, a stretch target, is met on the schematic core. On the extracted core it
 fails at ss_hot and 1.2 GHz, where outputs leave their slots (8 of 16 in their slot, a

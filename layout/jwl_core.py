@@ -233,6 +233,15 @@ def ptap(cell, x1, x2, y):
     return middle
 
 
+def upper_tie(cell, buses, width, y):
+    """A second substrate tie above the rows of a cell taller than 16 um, for LU.b's 20 um from a
+    diffusion to a tie; returns the height above it."""
+    if y > 16.0:
+        buses["VSS"].append([ptap(cell, 0, width, y), -0.1, width])
+        y += 1.0
+    return y
+
+
 def channel(cell, buses, ports, x, bottom, top, reach, avoid=()):
     """One Metal3 track for each port and each net that has more than one bus, with a via on each of its buses.
     Buses run from their own connections to their track; a track spans its buses, a supply the whole cell,
@@ -332,10 +341,7 @@ def amplifier(name, dummies=False, reach=None):
         y = y0 + above + 1.0
     pair_bus = {net: max(buses[net], key=lambda bus: bus[0]) for net in outputs}
 
-    # a second substrate tie above the rows of a tall cell, for the latch-up spacing
-    if y > 16.0:
-        buses["VSS"].append([ptap(cell, 0, widest, y), -0.1, widest])
-        y += 1.0
+    y = upper_tie(cell, buses, widest, y)
 
     # loads
     y += 1.0
@@ -479,10 +485,7 @@ def capacitors(name):
             buses.setdefault(net, []).extend(found)
         y = y0 + above + 1.0
 
-    # a second substrate tie above the rows of a tall cell, for the latch-up spacing
-    if y > 16.0:
-        buses["VSS"].append([ptap(cell, 0, widest, y), -0.1, widest])
-        y += 1.0
+    y = upper_tie(cell, buses, widest, y)
     channel(cell, buses, spec["ports"], 0.6, -0.3, y + 0.3, direction(spec["ports"]))
     return cell
 

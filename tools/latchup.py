@@ -24,15 +24,16 @@ def drawn(layer, datatype):
 
 
 activ, psd, nsd_block, nwell, pwell_block = drawn(1, 0), drawn(14, 0), drawn(7, 21), drawn(31, 0), drawn(46, 21)
-pwell = pya.Region(top.bbox()).sized(round(2 * REACH / layout.dbu)) - pwell_block - nwell
+pwell = pya.Region(top.bbox()) - pwell_block - nwell
 nactiv = (activ - (psd + nsd_block)) & pwell
 ties = activ & psd & pwell
 if nactiv.is_empty() or ties.is_empty():
     raise RuntimeError(f"{gds}: no N+ Activ or no substrate tie in the PWell, so nothing can be measured")
 
-# a polygon inside the circle, so that no part is ever taken nearer than it is
+# vertices truncated toward the centre, so that the polygon lies inside the circle and no part
+# is ever taken nearer than it is
 radius = REACH / layout.dbu
-circle = pya.Polygon([pya.Point(round(radius * math.cos(2 * math.pi * k / SIDES)), round(radius * math.sin(2 * math.pi * k / SIDES)))
+circle = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / SIDES)), int(radius * math.sin(2 * math.pi * k / SIDES)))
                       for k in range(SIDES)])
 reach = pya.Region()
 for tie in ties.each():

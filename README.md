@@ -109,7 +109,7 @@ Other targets:
 |---|---|
 | `make datasheet` | tables and curves of doc/datasheet.rst from the last `signoff run` of each configuration and doc/model_sweep.txt (generated files, committed with tools/datasheet.py) |
 | `make layout`, `make extracted` | the drawn core (layout/jwl_core.py) and its extraction with merged fingers |
-| `make latchup` | LU.b on the drawn core for each part of every N+ diffusion (tools/latchup.py), which the kit's deck checks only for whole shapes |
+| `make latchup` | LU.b on the drawn core for each part of every N+ diffusion (tools/latchup.py) |
 | `make layout-png` | doc/jwl_core_layout.png |
 | `make flow` | the counter through the kit's stock OpenROAD flow, with its slacks and violations |
 | `make tmode-top` | test mode on the whole macro once per corner beside the reduced bench, doc/tmode_top.rst |
